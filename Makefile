@@ -1,0 +1,96 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export MPLCONFIGDIR ?= /tmp/matplotlib-$(USER)
+
+PYTHON ?= python3
+CONFIG = signoff/flash_adc.toml
+ENCODER_RTL = rtl/encoder.sv rtl/encoder_demux.sv rtl/encoder_bubble.sv rtl/encoder_gray.sv rtl/encoder_binary.sv
+
+.PHONY: all test typical signoff plot tables track-offsets encoder_bench encoder_reset encoder_cosim_check divider_check clock-check clean
+
+all: build/encoder.vvp
+
+# BUILD
+build/encoder.vvp: benches/encoder_cosim.sv $(ENCODER_RTL)
+	mkdir -p build
+	iverilog -g2012 -o $@ benches/encoder_cosim.sv $(ENCODER_RTL)
+
+# TESTS
+test: build/encoder.vvp
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(MAKE) --no-print-directory encoder_bench encoder_reset encoder_cosim_check
+
+encoder_bench:
+	benches/encoder_run.sh encoder_bench build/encoder_bench
+
+encoder_reset:
+	benches/encoder_run.sh encoder_reset build/encoder_reset
+
+# The deck names the compiled encoder as ./build/encoder.vvp, so it runs from the top folder.
+encoder_cosim_check: build/encoder.vvp
+	ngspice -b benches/encoder_cosim_check.sp > build/encoder_cosim_check.log 2>&1
+	grep -E '^wrong_codes = ' build/encoder_cosim_check.log
+	grep -q -E '^wrong_codes = 0(\.0+e\+00)?$$' build/encoder_cosim_check.log
+
+# CONVERTER AT TYPICAL
+typical: build/encoder.vvp
+	signoff sim $(CONFIG) adc --corner tt
+
+# Redraws the committed plot from the last typical run.
+plot:
+	$(PYTHON) -m flashadc.plot build/signoff/flash_adc.sim.adc/spec/adc/tt/codes.json doc/adc_tt.png \
+	  --title "Reordered codes and difference wave, schematic, tt"
+
+signoff: build/encoder.vvp
+	signoff run $(CONFIG)
+
+# SIZING TABLES
+tables:
+	$(PYTHON) sizing/mos_gmid.py
+	$(PYTHON) sizing/hbt_gmic.py
+	$(PYTHON) sizing/latch_delay.py
+
+# TRACK-MODE OFFSETS
+track-offsets:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_track_offsets.py
+	$(PYTHON) benches/track_offsets.py
+
+# DIVIDER
+# The deck holds no models, so each corner folder gets the kit's .spiceinit and a corner file.
+DIVIDER_CORNERS = tt:mos_tt:1.2:27 slow_cold:mos_ss:1.08:-20 fast_hot:mos_ff:1.32:85
+
+divider_check: cells/divider.spice benches/divider_check.sp
+	set -e; for corner in $(DIVIDER_CORNERS); do \
+	  set -- $$(echo $$corner | tr ':' ' '); \
+	  folder=build/divider_check/$$1; \
+	  mkdir -p $$folder/run; \
+	  ln -sfn $(CURDIR)/cells $$folder/cells; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/run/; \
+	  printf '* corner %s\n.lib cornerMOSlv.lib %s\n.param vdd_d = %s\n.temp %s\n' $$1 $$2 $$3 $$4 > $$folder/run/corner.spice; \
+	  echo "corner $$1"; \
+	  (cd $$folder/run && ngspice -b $(CURDIR)/benches/divider_check.sp corner.spice > divider_check.log 2>&1); \
+	  grep -E '^(period_ns|duty_cycle|rise_delay_ns|fall_delay_ns) = ' $$folder/run/divider_check.log; \
+	  test $$(grep -c -E '^(period_ns|duty_cycle|rise_delay_ns|fall_delay_ns) = ' $$folder/run/divider_check.log) -eq 4; \
+	done
+
+# CLOCK TREE
+# The deck takes its models from a header, as in signoff, so a header is written for each corner.
+CLOCK_CORNERS = tt slow_cold fast_hot
+clock_header_tt = mos_tt hbt_typ res_typ cap_typ 27 1.8 1.2
+clock_header_slow_cold = mos_ss hbt_wcs res_wcs cap_wcs -20 1.71 1.08
+clock_header_fast_hot = mos_ff hbt_bcs res_bcs cap_bcs 85 1.89 1.32
+
+clock-check: $(foreach corner,$(CLOCK_CORNERS),build/clock/check_$(corner).log)
+
+build/clock/check_%.log: benches/clock_tree_check.sp cells/clock_tree.spice cells/bias.spice
+	mkdir -p build/clock
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/clock/
+	set -- $(clock_header_$*); { head -1 $<; \
+	  printf '.lib cornerMOSlv.lib %s\n.lib cornerMOShv.lib %s\n.lib cornerHBT.lib %s\n' $$1 $$1 $$2; \
+	  printf '.lib cornerRES.lib %s\n.lib cornerCAP.lib %s\n.temp %s\n.param vdd=%s vdd_d=%s\n' $$3 $$4 $$5 $$6 $$7; \
+	  tail -n +2 $< | sed 's#\.\./cells/#$(CURDIR)/cells/#'; } > build/clock/check_$*.sp
+	cd build/clock && ngspice -b check_$*.sp > check_$*.log 2>&1
+	grep -E '^[a-z_0-9]+ = ' $@
+
+clean:
+	rm -rf build

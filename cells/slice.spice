@@ -1,0 +1,139 @@
+.subckt slice vin rlo rhi ck ckb vbn vcc vdd_d gnd q
+
+* LADDER SEGMENT
+* 5 ohm keeps the tap movement from the preamp's switched emitter junctions near 3 mV
+xrseg rlo rhi gnd rppd w=40u l=0.5u
+
+* PREAMP
+* 24 separate Nx=1 devices a side, since the kit draws one 10% area mismatch per instance
+* and copies made with m share it; 4.4 mV/sqrt(24) = 0.9 mV at 85 C. At 8.3 uA each the gm/IC
+* table gives 37.7 /V and fT 10.8 GHz at tt, 31.3 /V at fast_hot and VBE 0.785 V at slow_cold.
+xqa1  pn vin pe gnd npn13G2 Nx=1
+xqa2  pn vin pe gnd npn13G2 Nx=1
+xqa3  pn vin pe gnd npn13G2 Nx=1
+xqa4  pn vin pe gnd npn13G2 Nx=1
+xqa5  pn vin pe gnd npn13G2 Nx=1
+xqa6  pn vin pe gnd npn13G2 Nx=1
+xqa7  pn vin pe gnd npn13G2 Nx=1
+xqa8  pn vin pe gnd npn13G2 Nx=1
+xqa9  pn vin pe gnd npn13G2 Nx=1
+xqa10 pn vin pe gnd npn13G2 Nx=1
+xqa11 pn vin pe gnd npn13G2 Nx=1
+xqa12 pn vin pe gnd npn13G2 Nx=1
+xqa13 pn vin pe gnd npn13G2 Nx=1
+xqa14 pn vin pe gnd npn13G2 Nx=1
+xqa15 pn vin pe gnd npn13G2 Nx=1
+xqa16 pn vin pe gnd npn13G2 Nx=1
+xqa17 pn vin pe gnd npn13G2 Nx=1
+xqa18 pn vin pe gnd npn13G2 Nx=1
+xqa19 pn vin pe gnd npn13G2 Nx=1
+xqa20 pn vin pe gnd npn13G2 Nx=1
+xqa21 pn vin pe gnd npn13G2 Nx=1
+xqa22 pn vin pe gnd npn13G2 Nx=1
+xqa23 pn vin pe gnd npn13G2 Nx=1
+xqa24 pn vin pe gnd npn13G2 Nx=1
+xqb1  pp rhi pe gnd npn13G2 Nx=1
+xqb2  pp rhi pe gnd npn13G2 Nx=1
+xqb3  pp rhi pe gnd npn13G2 Nx=1
+xqb4  pp rhi pe gnd npn13G2 Nx=1
+xqb5  pp rhi pe gnd npn13G2 Nx=1
+xqb6  pp rhi pe gnd npn13G2 Nx=1
+xqb7  pp rhi pe gnd npn13G2 Nx=1
+xqb8  pp rhi pe gnd npn13G2 Nx=1
+xqb9  pp rhi pe gnd npn13G2 Nx=1
+xqb10 pp rhi pe gnd npn13G2 Nx=1
+xqb11 pp rhi pe gnd npn13G2 Nx=1
+xqb12 pp rhi pe gnd npn13G2 Nx=1
+xqb13 pp rhi pe gnd npn13G2 Nx=1
+xqb14 pp rhi pe gnd npn13G2 Nx=1
+xqb15 pp rhi pe gnd npn13G2 Nx=1
+xqb16 pp rhi pe gnd npn13G2 Nx=1
+xqb17 pp rhi pe gnd npn13G2 Nx=1
+xqb18 pp rhi pe gnd npn13G2 Nx=1
+xqb19 pp rhi pe gnd npn13G2 Nx=1
+xqb20 pp rhi pe gnd npn13G2 Nx=1
+xqb21 pp rhi pe gnd npn13G2 Nx=1
+xqb22 pp rhi pe gnd npn13G2 Nx=1
+xqb23 pp rhi pe gnd npn13G2 Nx=1
+xqb24 pp rhi pe gnd npn13G2 Nx=1
+* tail 0.4 mA, eight bias units; 2.4 uA/um sits at a VDS(sat) near 0.15 V in the gm/ID table
+xmpre pe vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=8
+
+* own loads, 510 ohm, with the common resistor 570 ohm for a gain near 3.4 at 85 C
+xr1 cp pp gnd rppd w=1u l=1.71u
+xr2 cn pn gnd rppd w=1u l=1.71u
+
+* COMMON RESISTORS
+* Shared by the preamp and the master latch. A full-scale input puts the whole preamp current
+* through one of them, which offsets the latch against the right decision, so 60 ohm keeps
+* that offset near 26 mV against the 130 mV that the track pair delivers.
+xr3 vcc cp gnd rppd w=4u l=0.66u
+xr4 vcc cn gnd rppd w=4u l=0.66u
+
+* MASTER LATCH
+* The track device on pp has its collector on mn, which hangs from cp, so the latch
+* current feeds back negatively into the preamp node that drives it.
+* track pair, 8 separate devices a side for 0.45 mV over the preamp gain, 16 uA and fT 22 GHz
+* each in the gm/IC table
+xqt1 mn pp te gnd npn13G2 Nx=1
+xqt2 mn pp te gnd npn13G2 Nx=1
+xqt3 mn pp te gnd npn13G2 Nx=1
+xqt4 mn pp te gnd npn13G2 Nx=1
+xqt5 mn pp te gnd npn13G2 Nx=1
+xqt6 mn pp te gnd npn13G2 Nx=1
+xqt7 mn pp te gnd npn13G2 Nx=1
+xqt8 mn pp te gnd npn13G2 Nx=1
+xqu1 mp pn te gnd npn13G2 Nx=1
+xqu2 mp pn te gnd npn13G2 Nx=1
+xqu3 mp pn te gnd npn13G2 Nx=1
+xqu4 mp pn te gnd npn13G2 Nx=1
+xqu5 mp pn te gnd npn13G2 Nx=1
+xqu6 mp pn te gnd npn13G2 Nx=1
+xqu7 mp pn te gnd npn13G2 Nx=1
+xqu8 mp pn te gnd npn13G2 Nx=1
+* cross-coupled pair, 4 a side, 31 uA each when latched (gm/IC table: fT 37 GHz, 1.07 mS)
+xqx1 mn mp le gnd npn13G2 Nx=1
+xqx2 mn mp le gnd npn13G2 Nx=1
+xqx3 mn mp le gnd npn13G2 Nx=1
+xqx4 mn mp le gnd npn13G2 Nx=1
+xqy1 mp mn le gnd npn13G2 Nx=1
+xqy2 mp mn le gnd npn13G2 Nx=1
+xqy3 mp mn le gnd npn13G2 Nx=1
+xqy4 mp mn le gnd npn13G2 Nx=1
+* latch loads to the common nodes, 520 ohm in all for a 0.13 V swing, which leaves room for
+* the preamp current that an opposite input pushes through the common resistor while latched
+xr5 cn mp gnd rppd w=1u l=1.52u
+xr6 cp mn gnd rppd w=1u l=1.52u
+* clock steering, lv, switched rail to rail; 4u keeps the source above 0.2 V at slow_cold
+xmtrk te ckb mt gnd sg13_lv_nmos w=4u l=0.13u
+xmlat le ck mt gnd sg13_lv_nmos w=4u l=0.13u
+* tail 0.25 mA, five bias units
+xmmas mt vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=5
+
+* SLAVE LATCH
+* own loads, 1 kohm at 0.15 mA for a 0.15 V swing; the track pair is the master's only load
+xqs1 sn mp se gnd npn13G2 Nx=1
+xqs2 sp mn se gnd npn13G2 Nx=1
+xqs3 sn sp sl gnd npn13G2 Nx=1
+xqs4 sp sn sl gnd npn13G2 Nx=1
+xr7 vcc sp gnd rppd w=1u l=3.6u
+xr8 vcc sn gnd rppd w=1u l=3.6u
+xmstr se ck st gnd sg13_lv_nmos w=2u l=0.13u
+xmslt sl ckb st gnd sg13_lv_nmos w=2u l=0.13u
+* tail 0.15 mA, three bias units
+xmsla st vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=3
+
+* OUTPUT
+xout sp sn vbn vcc vdd_d gnd q cml2cmos
+
+* WIRE LOADS
+* estimates for a 40 um tall slice until the layout is extracted
+cwpp pp gnd 8f
+cwpn pn gnd 8f
+cwmp mp gnd 6f
+cwmn mn gnd 6f
+cwsp sp gnd 5f
+cwsn sn gnd 5f
+cwpe pe gnd 5f
+
+.ends slice

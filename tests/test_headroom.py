@@ -1,0 +1,176 @@
+from pathlib import Path
+
+import pytest
+
+from flashadc.headroom import HeadroomError, flatten, main, measure, read_raw
+
+CASES = Path(__file__).parent / "cases"
+WAVES = CASES / "headroom_waves.raw"
+EXPECTED = {
+    "vce_max_v": (1.56, "xs2.xq2", 7.0),
+    "vbc_max_v": (0.15, "xs1.xq1", 6.0),
+    "lv_off_vgs_max_v": (-0.15, "xs2.xmsw", 7.0),
+    "lv_terminal_max_v": (1.40, "xs1.xout.xmp", 5.0),
+    "hv_tail_vds_min_v": (0.15, "xs2.xmtail", 7.0),
+}
+
+
+def run(capsys, netlist="headroom_run.sp", waves="headroom_waves.raw", folder=CASES):
+    status = main(["--dir", str(folder), "--netlist", netlist, "--waves", waves, "--clocks", "ck,ckb"])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def figures_of(text):
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith("#"):
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values
+
+
+# NETLIST
+def test_hierarchy_and_terminals():
+    devices = {device.name: device for device in flatten(CASES / "headroom_run.sp")}
+    assert sorted(devices) == sorted([
+        "xs1.xq1", "xs1.xq2", "xs1.xmsw", "xs1.xmdummy", "xs1.xmtail", "xs1.xout.xmp", "xs1.xout.xmn",
+        "xs2.xq1", "xs2.xq2", "xs2.xmsw", "xs2.xmdummy", "xs2.xmtail", "xs2.xout.xmp", "xs2.xout.xmn",
+        "xbias.xmdio"])
+    assert devices["xs1.xq1"].nets == {"c": "xs1.c1", "b": "vin", "e": "xs1.e"}
+    assert devices["xs2.xmsw"].nets == {"d": "xs2.e", "g": "ckb", "s": "xs2.t", "b": "0"}
+    assert devices["xs1.xout.xmp"].nets == {"d": "xs1.x", "g": "xs1.o", "s": "vdd_d", "b": "vdd_d"}
+    assert devices["xs2.xout.xmn"].nets == {"d": "xs2.x", "g": "vdd_d", "s": "0", "b": "0"}
+
+
+def test_deck_level_devices_are_left_out():
+    assert all(device.name != "xload" for device in flatten(CASES / "headroom_run.sp"))
+
+
+# KNOWN ANSWERS
+@pytest.mark.parametrize("netlist", ["headroom_run.sp", "headroom_run_reversed.sp"])
+def test_figures_and_worst_devices(capsys, netlist):
+    status, out, err = run(capsys, netlist)
+    assert status == 0, err
+    values = figures_of(out)
+    assert set(values) == set(EXPECTED)
+    for name, (value, device, time_ns) in EXPECTED.items():
+        assert values[name] == pytest.approx(value, abs=1e-9)
+        assert f"# {name} worst {device}" in out
+        assert f"at {time_ns:.3f} ns" in out.split(f"# {name} worst {device}")[1].splitlines()[0]
+
+
+def test_worst_pair_is_gate_to_drain(capsys):
+    status, out, _ = run(capsys)
+    assert status == 0
+    assert "# lv_terminal_max_v worst xs1.xout.xmp dg at 5.000 ns" in out
+
+
+def test_start_up_is_left_out_of_every_figure():
+    devices = flatten(CASES / "headroom_run.sp")
+    waves = read_raw(WAVES)
+    with_start = {figure.name: figure for figure in measure(devices, waves, 0, ["ck", "ckb"])}
+    # at 2 ns xs2.xq1 has 1.7 V across it, xs1.xq1 0.3 V forward on its base and xs2.xmsw
+    # an off VGS of -0.1 V
+    assert with_start["vce_max_v"].value == pytest.approx(1.7)
+    assert with_start["vbc_max_v"].value == pytest.approx(0.3)
+    assert with_start["lv_off_vgs_max_v"].value == pytest.approx(-0.1)
+    assert with_start["lv_off_vgs_max_v"].time == pytest.approx(2e-9)
+
+
+def test_gate_low_level():
+    devices = flatten(CASES / "headroom_run.sp")
+    waves = read_raw(WAVES)
+    waves["vdd_d"] = waves["vdd_d"] * 3
+    # with the low level at 0.36 V, ck at 0.3 V and 8 ns counts as low and xs1.xmsw sees +0.1 V
+    figures = {figure.name: figure for figure in measure(devices, waves, 4e-9, ["ck", "ckb"])}
+    assert figures["lv_off_vgs_max_v"].value == pytest.approx(0.1)
+    assert figures["lv_off_vgs_max_v"].device == "xs1.xmsw"
+
+
+# BAD INPUTS
+def copy_case(tmp_path, waves_text=None, netlist_text=None):
+    for name in ("headroom_run.sp", "headroom_cells.spice", "headroom_waves.raw"):
+        (tmp_path / name).write_text((CASES / name).read_text())
+    if waves_text is not None:
+        (tmp_path / "headroom_waves.raw").write_text(waves_text)
+    if netlist_text is not None:
+        (tmp_path / "headroom_run.sp").write_text(netlist_text)
+    return tmp_path
+
+
+def test_missing_waveform_file_fails(capsys):
+    status, _, err = run(capsys, waves="absent.raw")
+    assert status == 1
+    assert "missing waveform file" in err
+
+
+def test_missing_netlist_fails(capsys):
+    status, _, err = run(capsys, netlist="absent.sp")
+    assert status == 1
+    assert "missing netlist file" in err
+
+
+def test_missing_include_fails(capsys, tmp_path):
+    copy_case(tmp_path)
+    (tmp_path / "headroom_cells.spice").unlink()
+    status, _, err = run(capsys, folder=tmp_path)
+    assert status == 1
+    assert "headroom_cells.spice" in err
+
+
+def test_empty_waveform_file_fails(capsys, tmp_path):
+    copy_case(tmp_path, waves_text="")
+    status, _, err = run(capsys, folder=tmp_path)
+    assert status == 1
+    assert "empty" in err
+
+
+def test_garbled_value_fails(capsys, tmp_path):
+    copy_case(tmp_path, waves_text=WAVES.read_text().replace("\t1.81\n", "\t1.8l\n"))
+    status, _, err = run(capsys, folder=tmp_path)
+    assert status == 1
+    assert "not a number" in err
+
+
+def test_truncated_waveform_fails(capsys, tmp_path):
+    lines = WAVES.read_text().splitlines()
+    copy_case(tmp_path, waves_text="\n".join(lines[:-3]) + "\n")
+    status, _, err = run(capsys, folder=tmp_path)
+    assert status == 1
+    assert "values, expected 7 points" in err
+
+
+def test_missing_node_fails(capsys, tmp_path):
+    text = WAVES.read_text().replace("v(xs2.t)", "v(xs2.tail)")
+    copy_case(tmp_path, waves_text=text)
+    status, _, err = run(capsys, folder=tmp_path)
+    assert status == 1
+    assert "node xs2.t of xs2.x" in err
+
+
+def test_no_device_fails(capsys):
+    status, _, err = run(capsys, netlist="headroom_no_devices.sp")
+    assert status == 1
+    assert "no HBT, lv or hv device found" in err
+
+
+def test_no_clock_steering_device_fails(capsys):
+    status = main(["--dir", str(CASES), "--netlist", "headroom_run.sp", "--waves", "headroom_waves.raw",
+                   "--clocks", "ck0,ckb0"])
+    assert status == 1
+    assert "no lv NMOS steers a current from a clock net" in capsys.readouterr().err
+
+
+def test_unknown_cell_fails(capsys, tmp_path):
+    netlist = (CASES / "headroom_run.sp").read_text().replace("0 bias\n", "0 bias_cell\n")
+    copy_case(tmp_path, netlist_text=netlist)
+    status, _, err = run(capsys, folder=tmp_path)
+    assert status == 1
+    assert "bias_cell, which is neither defined nor a kit device" in err
+
+
+def test_no_run_folder_fails(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main([]) == 1
+    assert "no run folder" in capsys.readouterr().err
