@@ -25,10 +25,7 @@ REFERENCE_SOURCE = 2.0
 LADDER = 32 * 5.0
 AMPLITUDE = 0.2 * 10 ** (-0.5 / 20)
 RESET_END = 4e-9
-POWER_UP = 1e-9
 CLOCK_START = 1.5e-9
-PRERUN_END = 3.9e-9
-PRERUN_SAVED = 2e-9
 PHASE_RUN_END = 4.5e-9
 FIRST_CAPTURE = 1
 STOP = 80e-9
@@ -54,16 +51,10 @@ def environment_value(name):
     return value
 
 
-def deck(header, netlist, vdd, vdd_d, phase_degrees, stop, control, ramp=0.0, nodesets=()):
+def deck(header, netlist, vdd, vdd_d, phase_degrees, stop, control):
     taps = " ".join(f"t{k}" for k in range(1, 32))
     codes = " ".join(f"c0_{b}" for b in range(5)) + " " + " ".join(f"c1_{b}" for b in range(5))
     half = CLOCK_PERIOD / 2
-
-    def supply(value):
-        return f"pwl(0 0 {ramp} {value})" if ramp else f"{value}"
-
-    def start(value):
-        return f"pwl(0 {-value} {ramp} 0)" if ramp else "0"
 
     return f"""adc whole circuit at {os.environ.get('SIGNOFF_CORNER', 'unknown')}
 .include {header}
@@ -73,27 +64,24 @@ def deck(header, netlist, vdd, vdd_d, phase_degrees, stop, control, ramp=0.0, no
 .model encoder_rtl d_cosim simulation="ivlng" sim_args=["./encoder.vvp"] delay=1e-12
 
 * SUPPLIES AND REFERENCES
-vvcc vcc 0 {supply(vdd)}
-vvdd vdd_d 0 {supply(vdd_d)}
-vvrt vrt_source 0 {supply(VRT)}
+vvcc vcc 0 {vdd}
+vvdd vdd_d 0 {vdd_d}
+vvrt vrt_source 0 {VRT}
 rvrt vrt_source vrt {REFERENCE_SOURCE}
-vvrb vrb_source 0 {supply(VRB)}
+vvrb vrb_source 0 {VRB}
 rvrb vrb_source vrb {REFERENCE_SOURCE}
-vvcm vcm_source 0 {supply(VCM)}
+vvcm vcm_source 0 {VCM}
 rvcm vcm_source vcm 2
 iibias 0 ibias {BIAS_CURRENT}
 
 * INPUT
 * The 50 ohm source sees the 50 ohm termination, so its open-circuit swing is twice the pin's.
 vsig sig 0 sin({VCM} {2 * AMPLITUDE} {INPUT_FREQUENCY} 0 0 {phase_degrees})
-vsig_start sig_on sig {start(VCM)}
-rsig sig_on vin 50
+rsig sig vin 50
 
 * CLOCK
-vckin ckin_pulse 0 pulse(1.35 1.55 {CLOCK_START - 15e-12} 30p 30p {half - 30e-12} {CLOCK_PERIOD})
-vckinb ckinb_pulse 0 pulse(1.55 1.35 {CLOCK_START - 15e-12} 30p 30p {half - 30e-12} {CLOCK_PERIOD})
-vckin_start ckin_source ckin_pulse {start(1.35)}
-vckinb_start ckinb_source ckinb_pulse {start(1.55)}
+vckin ckin_source 0 pulse(1.35 1.55 {CLOCK_START - 15e-12} 30p 30p {half - 30e-12} {CLOCK_PERIOD})
+vckinb ckinb_source 0 pulse(1.55 1.35 {CLOCK_START - 15e-12} 30p 30p {half - 30e-12} {CLOCK_PERIOD})
 rckin ckin_source ckin 50
 rckinb ckinb_source ckinb 50
 vrst reset_source 0 pwl(0 0 {RESET_END} 0 {RESET_END + 30e-12} {vdd_d})
@@ -104,7 +92,6 @@ xcore vin vcm vrt vrb ckin ckinb ibias rst_n vcc vdd_d 0 {taps} clk_half adc_cor
 xencoder clk_half rst_n {taps} {codes} vdd_d 0 encoder_cosim
 * encoder input pins and wiring
 {chr(10).join(f"ct{k} t{k} 0 20f" for k in range(1, 32))}
-{chr(10).join(nodesets)}
 
 .control
 set num_threads=1
@@ -142,25 +129,6 @@ def read_waveforms(path):
         if name.endswith("#branch"):
             name = f"i({name[:-len('#branch')]})"
         waves[name] = data[:, i]
-    return waves
-
-
-def read_raw(path):
-    with open(path, "rb") as handle:
-        data = handle.read()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise SystemExit(f"adc: {path} is no binary raw file")
-    header = data[:marker].decode(errors="replace").splitlines()
-    count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
-    points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
-    first = header.index("Variables:") + 1
-    names = [line.split()[1].lower() for line in header[first:first + count]]
-    values = np.frombuffer(data, dtype="<f8", offset=marker + 8, count=count * points).reshape(points, count)
-    waves = {("time" if name == "time" else name if name.startswith(("v(", "i(")) else f"v({name})"): values[:, i]
-             for i, name in enumerate(names)}
-    if points < 10:
-        raise SystemExit(f"adc: {path} holds too few points")
     return waves
 
 
@@ -219,27 +187,12 @@ def main():
     rtl = sorted(str(p) for p in (ROOT / "rtl").glob("encoder*.sv"))
     subprocess.run(["iverilog", "-g2012", "-o", "encoder.vvp", str(ROOT / "benches/encoder_cosim.sv"), *rtl], check=True)
 
-    # START
-    # The operating point of the whole circuit does not converge from scratch at slow_cold. A
-    # short run that powers up from zero gives a state near it, whose node voltages start the
-    # operating point of the later runs. Its own clock edges come early, because the bias line
-    # is still settling from the power-up, so a second short run from that operating point
-    # finds the clock edge at the middle slice and the input network's lag.
-    cpu = run_ngspice(
-        deck(header, netlist, vdd, vdd_d, 0.0, PRERUN_END, ramp=POWER_UP,
-             control=f"tran {MAX_STEP} {PRERUN_END} {PRERUN_SAVED}\nwrite prerun.raw all"),
-        "prerun",
-    )
-    early = read_raw("prerun.raw")
-    # KLU runs the long transient faster than the sparse solver, and the start state lets its
-    # operating point converge. A small gmin keeps that operating point from failing at the
-    # rppd segments' internal nodes.
-    nodesets = [".options klu gmin=1e-11"]
-    nodesets += [f".nodeset v({name[2:-1]})={values[-1]:.6g}" for name, values in early.items()
-                 if name.startswith("v(") and "#" not in name and name != "v(0)"]
+    # SAMPLING INSTANT
+    # The first nanoseconds are the same with any input phase, so a short run finds the clock
+    # edge at the middle slice and the input network's lag before the phase is chosen.
     probes = ["v(xcore.ck1)", "v(sig)", "v(xcore.vin16)"]
     control = f"save {' '.join(probes)}\ntran {MAX_STEP} {PHASE_RUN_END}\nwrdata phase.dat {' '.join(probes)}"
-    cpu += run_ngspice(deck(header, netlist, vdd, vdd_d, 0.0, PHASE_RUN_END, control, nodesets=nodesets), "phase")
+    cpu = run_ngspice(deck(header, netlist, vdd, vdd_d, 0.0, PHASE_RUN_END, control), "phase")
     settled = read_waveforms("phase.dat")
     edges = sample_instants(settled, vdd_d)
     edges = edges[edges > CLOCK_START + 1e-9]
@@ -261,7 +214,7 @@ def main():
     volts = VOLTS
     saves = ["v(xcore.ck1)", "v(clk_half)", "v(rst_n)", "v(ibias)", *taps, *therm, *codes, *supplies, *volts]
     control = f"save {' '.join(saves)}\ntran {MAX_STEP} {STOP}\nwrdata adc.dat {' '.join(saves)}"
-    cpu += run_ngspice(deck(header, netlist, vdd, vdd_d, phase_degrees, STOP, control, nodesets=nodesets), "adc")
+    cpu += run_ngspice(deck(header, netlist, vdd, vdd_d, phase_degrees, STOP, control), "adc")
     analyse(vdd_d, cpu)
 
 

@@ -80,25 +80,3 @@ def test_garbled_waveform_text_fails(tmp_path):
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         adc.read_waveforms(tmp_path / "absent.dat")
-
-
-def write_raw(path, names, values):
-    lines = ["Title: case", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}", "Variables:"]
-    lines += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}" for i, name in enumerate(names)]
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + values.astype("<f8").tobytes())
-
-
-def test_binary_raw_file_known_values(tmp_path):
-    values = np.column_stack([np.arange(12) * 1e-12, np.arange(12) * 0.1, np.full(12, 1.8)])
-    write_raw(tmp_path / "run.raw", ["time", "v(xcore.ck1)", "vcc"], values)
-    waves = adc.read_raw(tmp_path / "run.raw")
-    assert waves["v(xcore.ck1)"][5] == pytest.approx(0.5)
-    assert waves["v(vcc)"][0] == pytest.approx(1.8)
-    assert waves["time"][11] == pytest.approx(11e-12)
-
-
-def test_raw_file_without_binary_section_fails(tmp_path):
-    (tmp_path / "run.raw").write_text("Title: case\nValues:\n 0 0\n")
-    with pytest.raises(SystemExit, match="no binary raw file"):
-        adc.read_raw(tmp_path / "run.raw")
