@@ -23,7 +23,30 @@ which demultiplexes 1:2, corrects bubbles and converts thermometer to Gray to bi
 
 ## Results
 
-RESULTS_TABLE
+Figures from one run of `.ci/run` (`signoff run signoff/flash_adc.toml`) on a clean clone, all
+on the schematic with estimated wire loads. In that run the whole-circuit bench reached its
+70-minute limit at tt and fast_hot before it gave figures, so the adc rows have none yet; its
+limit is now 100 minutes. At slow_cold its operating point does not converge
+(doc/failures/whole_circuit_start.md).
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| conversion_tt, conversion | ≤ 1.5 LSB | not measured yet | no figure | not measured yet | adc |
+| sndr | ≥ 28 dB | not measured yet | no figure | not measured yet | adc |
+| power | ≤ 80 mW | not measured yet | | | adc |
+| offset_sigma | ≤ 1.5 mV | 1.14 mV (30 samples) | | | offset |
+| hysteresis | ≤ 1.25 mV | 0.51 mV | 0.51 mV | 0.79 mV | hysteresis |
+| resolve_time | ≤ 0.5 ns | | 0.451 ns | | resolve |
+| hbt_vce | ≤ 1.5 V | | 1.22 V | 1.25 V | headroom |
+| hbt_vbc | ≤ 0.2 V | | 0.183 V | 0.178 V | headroom |
+| encoder_bench | 0 failures | 0 | | | encoder_bench |
+| encoder_reset | 0 unknown outputs | 0 | | | encoder_reset |
+
+The headroom bench also prints the largest VGS of an lv steering device while its gate is low
+(-0.002 V at slow_cold, -0.276 V at fast_hot), the largest voltage across any lv terminal pair
+(1.30 V and 1.53 V) and the smallest VDS of any hv tail (0.084 V and 0.386 V). The track-mode
+offset sigma of 31 separately drawn slices, from `make track-offsets`, is 0.98 mV at tt,
+0.80 mV at slow_cold and 1.23 mV at fast_hot (doc/track_offsets.md).
 
 Every figure above is from the schematic with estimated wire loads; the slice is not drawn
 yet. The model, the encoder's timing flow and the datasheet are not built yet, and their rows
@@ -49,7 +72,18 @@ SIGNOFF PASS is signed off. Rows not met yet are listed, with their figure and r
 `signoff/pending`, which CI prints.
 
 CI (`.ci/run`) installs what it uses, builds the encoder, runs `make test` and then
-`signoff run signoff/flash_adc.toml`. CI_TIME
+`signoff run signoff/flash_adc.toml`. One run of `.ci/run` on a clean clone took about 75 minutes on
+8 cores, nearly all of it the whole-circuit bench, whose corners run side by side, against the
+30 minutes that CI aims at. The bench may now take up to 100 minutes, which keeps CI inside its
+120.
+
+## CPU time
+
+Before the slice's device count was fixed, a one-slice 10 ns transient at slow_cold took 13.4 s
+of CPU with the sparse solver and a 2 ps step, which scales to about 55 minutes for 31 slices
+and 80 ns. The whole-circuit bench uses a 20 ps largest step and saves only the encoder
+outputs, the slice outputs, three taps, the clock of the middle slice and the supplies. Its own
+CPU time is printed as cpu_s.
 
 ## Layout of the repository
 
