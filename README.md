@@ -72,10 +72,11 @@ SIGNOFF PASS is signed off. Rows not met yet are listed, with their figure and r
 `signoff/pending`, which CI prints.
 
 CI (`.ci/run`) installs what it uses, builds the encoder, runs `make test` and then
-`signoff run signoff/flash_adc.toml`. One run of `.ci/run` on a clean clone took about 75 minutes on
-8 cores, nearly all of it the whole-circuit bench, whose corners run side by side, against the
-30 minutes that CI aims at. The bench may now take up to 100 minutes, which keeps CI inside its
-120.
+`signoff run signoff/flash_adc.toml`. One run of `.ci/run` on a clean clone took 72 minutes on 8 cores,
+nearly all of it the whole-circuit bench, whose corners run side by side, against the 30
+minutes that CI aims at. It ended SIGNOFF FAIL because that bench reached its 70-minute limit
+before it gave figures at tt. The bench may now take up to 100 minutes, which keeps CI inside its
+120, and its rows stand in `signoff/pending` until it gives figures.
 
 ## CPU time
 
