@@ -1,11 +1,59 @@
+import shutil
+import tempfile
 from pathlib import Path
 
 import pytest
 
 from flashadc.headroom import HeadroomError, flatten, main, measure, read_raw
 
-CASES = Path(__file__).parent / "cases"
+SOURCES = Path(__file__).parent / "cases"
+
+# KNOWN WAVEFORMS
+# node voltages at 0, 2, 4, 5, 6, 7 and 8 ns, written as an ngspice ascii raw file below
+TIME_NS = [0, 2, 4, 5, 6, 7, 8]
+NODES = {
+    "vcc": [1.8] * 7,
+    "vdd_d": [1.2] * 7,
+    "vbn": [0.8] * 7,
+    "ibias": [0.15] * 7,
+    "vin": [1.2, 1.5, 1.4, 1.5, 1.6, 1.3, 1.2],
+    "vref": [1.4] * 7,
+    "ck": [0, 1.2, 0.05, 1.2, 0, 1.2, 0.3],
+    "ckb": [1.2, 0, 1.15, 0, 1.2, 0, 0.9],
+    "xs1.c1": [1.8, 1.2, 1.7, 1.6, 1.45, 1.7, 1.8],
+    "xs1.c2": [1.8, 1.7, 1.6, 1.6, 1.7, 1.55, 1.8],
+    "xs1.e": [0.6, 0.7, 0.6, 0.7, 0.8, 0.5, 0.4],
+    "xs1.t": [0.3, 0.4, 0.3, 0.35, 0.3, 0.3, 0.2],
+    "xs1.o": [1.2, 1.2, 1.2, 1.3, 1.2, 0, 0],
+    "xs1.x": [0, 0, 0, -0.1, 0, 1.2, 1.2],
+    "xs2.c1": [1.8, 1.8, 1.7, 1.38, 1.7, 1.7, 1.8],
+    "xs2.c2": [1.8, 1.7, 1.65, 1.7, 1.6, 1.81, 1.8],
+    "xs2.e": [0.6, 0.1, 0.6, 0.62, 0.7, 0.25, 0.55],
+    "xs2.t": [0.3, 0.35, 0.3, 0.3, 0.3, 0.15, 0.3],
+    "xs2.o": [1.2, 1.25, 1.2, 1.2, 1.2, 0, 0],
+    "xs2.x": [0, -0.1, 0, 0, 0, 1.2, 1.2],
+}
+
+
+def raw_text():
+    names = ["time", *NODES]
+    lines = ["Title: headroom measurement case", "Date: none", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(TIME_NS)}", "Variables:"]
+    lines += [f"\t{i}\t{'time' if name == 'time' else f'v({name})'}\t{'time' if name == 'time' else 'voltage'}"
+              for i, name in enumerate(names)]
+    lines.append("Values:")
+    for point, time_ns in enumerate(TIME_NS):
+        lines.append(f" {point}\t{time_ns * 1e-9:g}")
+        lines += [f"\t{values[point]:g}" for values in NODES.values()]
+    return "\n".join(lines) + "\n"
+
+
+# The case folder holds the hand-written netlists and the waveforms built from the table above.
+CASES = Path(tempfile.mkdtemp(prefix="headroom_case_"))
+for source in SOURCES.glob("headroom_*"):
+    shutil.copy(source, CASES / source.name)
 WAVES = CASES / "headroom_waves.raw"
+WAVES.write_text(raw_text())
 EXPECTED = {
     "vce_max_v": (1.56, "xs2.xq2", 7.0),
     "vbc_max_v": (0.15, "xs1.xq1", 6.0),
