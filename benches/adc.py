@@ -37,7 +37,9 @@ LSB = (VRT - VRB) * LADDER / (LADDER + 2 * REFERENCE_SOURCE) / 32
 AMPLITUDE_LSB = AMPLITUDE / LSB
 CENTRE_LSB = 16.0
 
-TAPS = (8, 16, 24)
+TAP_NODES = tuple(f"v(xcore.tap{k})" for k in (8, 16, 24))
+THERM_NODES = tuple(f"v(t{k})" for k in range(1, 32))
+CODE_NODES = tuple(f"v({word}_{b})" for word in ("c0", "c1") for b in range(5))
 SOURCES = ("vvcc", "vvdd", "vvrt", "vvrb", "vvcm", "vckin", "vckinb", "vsig")
 BIAS_CURRENT = 50e-6
 # power is counted at the pins, so the bench's own source resistors are left out
@@ -207,12 +209,9 @@ def main():
     Path("start.json").write_text(json.dumps(start, indent=1) + "\n")
 
     # WHOLE RUN
-    taps = [f"v(xcore.tap{k})" for k in TAPS]
-    therm = [f"v(t{k})" for k in range(1, 32)]
-    codes = [f"v(c0_{b})" for b in range(5)] + [f"v(c1_{b})" for b in range(5)]
     supplies = [f"i({name})" for name in SOURCES]
-    volts = VOLTS
-    saves = ["v(xcore.ck1)", "v(clk_half)", "v(rst_n)", "v(ibias)", *taps, *therm, *codes, *supplies, *volts]
+    saves = ["v(xcore.ck1)", "v(clk_half)", "v(rst_n)", "v(ibias)", *TAP_NODES, *THERM_NODES, *CODE_NODES,
+             *supplies, *VOLTS]
     control = f"save {' '.join(saves)}\ntran {MAX_STEP} {STOP}\nwrdata adc.dat {' '.join(saves)}"
     cpu += run_ngspice(deck(header, netlist, vdd, vdd_d, phase_degrees, STOP, control), "adc")
     analyse(vdd_d, cpu)
@@ -224,9 +223,6 @@ def analyse(vdd_d, cpu):
     omega = 2 * math.pi * INPUT_FREQUENCY
     waves = read_waveforms("adc.dat")
     time = waves["time"]
-    taps = [f"v(xcore.tap{k})" for k in TAPS]
-    therm = [f"v(t{k})" for k in range(1, 32)]
-    volts = VOLTS
 
     # CODES
     half = vdd_d / 2
@@ -261,18 +257,18 @@ def analyse(vdd_d, cpu):
     # POWER
     window = (time >= times[0]) & (time <= times[0] + SAMPLES * CLOCK_PERIOD)
     power = 0.0
-    for name, node in zip(SOURCES, volts):
+    for name, node in zip(SOURCES, VOLTS):
         power -= np.trapezoid(waves[node][window] * waves[f"i({name})"][window], time[window])
     power /= time[window][-1] - time[window][0]
     power += BIAS_CURRENT * np.mean(waves["v(ibias)"][window])
 
     # TAPS
-    movement = max(np.max(np.abs(waves[node][window] - np.mean(waves[node][window]))) for node in taps)
+    movement = max(np.max(np.abs(waves[node][window] - np.mean(waves[node][window]))) for node in TAP_NODES)
 
     # ENCODER PORT
     edges_half = any_crossings(time, waves["v(clk_half)"], half)
     edges_half = edges_half[(edges_half > captures[FIRST_CAPTURE] - 0.1e-9) & (edges_half < captures[FIRST_CAPTURE + SAMPLES // 2])]
-    changes = np.sort(np.concatenate([any_crossings(time, waves[node], half) for node in therm]))
+    changes = np.sort(np.concatenate([any_crossings(time, waves[node], half) for node in THERM_NODES]))
     setup, hold = port_margins(edges_half, changes)
 
     print(f"sndr_db = {result['sndr_db']:.3f}")
