@@ -45,7 +45,7 @@ limit is now 100 minutes. At slow_cold its operating point does not converge
 The headroom bench also prints the largest VGS of an lv steering device while its gate is low
 (-0.002 V at slow_cold, -0.276 V at fast_hot), the largest voltage across any lv terminal pair
 (1.30 V and 1.53 V) and the smallest VDS of any hv tail (0.084 V and 0.386 V). The track-mode
-offset sigma of 31 separately drawn slices, from `make track-offsets`, is 0.98 mV at tt,
+offset sigma of 31 separately drawn slices on the schematic, from `make track-offsets`, is 0.98 mV at tt,
 0.80 mV at slow_cold and 1.23 mV at fast_hot (doc/track_offsets.md).
 
 Every figure above is from the schematic with estimated wire loads; the slice is not drawn
