@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG = signoff/flash_adc.toml
 ENCODER_RTL = rtl/encoder.sv rtl/encoder_demux.sv rtl/encoder_bubble.sv rtl/encoder_gray.sv rtl/encoder_binary.sv
 
-.PHONY: all test typical signoff plot tables track-offsets encoder_bench encoder_reset encoder_cosim_check divider_check clock-check clean
+.PHONY: all test typical stitch-check adc-mismatch signoff plot tables track-offsets encoder_bench encoder_reset encoder_cosim_check divider_check clock-check clean
 
 all: build/encoder.vvp
 
@@ -36,9 +36,21 @@ encoder_cosim_check: build/encoder.vvp
 typical: build/encoder.vvp
 	signoff sim $(CONFIG) adc --corner tt
 
+# The record in two chunks against the same record in one run, at tt (doc/whole_circuit_record.md).
+stitch-check: build/encoder.vvp
+	signoff sim $(CONFIG) adc --corner tt --out build/adc_chunks
+	ADC_CHUNKS=1 signoff sim $(CONFIG) adc --corner tt --out build/adc_continuous
+	$(PYTHON) benches/stitch_check.py build/adc_chunks/spec/adc/tt/codes.json build/adc_continuous/spec/adc/tt/codes.json
+
+# One die's mismatch in the whole converter at tt, seed 1 (doc/whole_circuit_record.md).
+adc-mismatch: build/encoder.vvp
+	ADC_MISMATCH_SEED=1 signoff sim $(CONFIG) adc --corner tt --out build/adc_mismatch
+
 # Redraws the committed plot from the last typical run.
+# CODES names another run's record, for example build/signoff/flash_adc/spec/adc/tt/codes.json after make signoff.
+CODES ?= build/signoff/flash_adc.sim.adc/spec/adc/tt/codes.json
 plot:
-	$(PYTHON) -m flashadc.plot build/signoff/flash_adc.sim.adc/spec/adc/tt/codes.json doc/adc_tt.png \
+	$(PYTHON) -m flashadc.plot $(CODES) doc/adc_tt.png \
 	  --title "Reordered codes and difference wave, schematic, tt"
 
 signoff: build/encoder.vvp

@@ -1,15 +1,18 @@
 import json
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from flashadc import sinefit  # noqa: E402
 
@@ -25,12 +28,36 @@ REFERENCE_SOURCE = 2.0
 LADDER = 32 * 5.0
 AMPLITUDE = 0.2 * 10 ** (-0.5 / 20)
 RESET_END = 4e-9
-CLOCK_START = 1.5e-9
-PHASE_RUN_END = 4.5e-9
-FIRST_CAPTURE = 1
-STOP = 80e-9
 MAX_STEP = 20e-12
 DIGITAL_SETTLE = 0.5e-9
+
+# A 1 GHz sine through 50 ohm, as a lab generator gives it, with rising ckin crossings at
+# 1.5 ns + k ns. The ngspice sine holds its start value until its delay, so ckin starts low.
+CLOCK_LINES = """vckin ckin_source 0 sin(1.45 0.1 1e9 1.25e-9 0 -90)
+vckinb ckinb_source 0 sin(1.45 -0.1 1e9 1.25e-9 0 -90)
+rckin ckin_source ckin 50
+rckinb ckinb_source ckinb 50"""
+
+# RECORD
+# Each chunk is its own ngspice run from its own operating point, continuing the same sine.
+CHUNKS = 2
+FIRST_CAPTURE = 1
+ENCODER_LATENCY = 4
+
+# SOLVER
+# Every chunk finds its operating point with the sparse solver, which converges where KLU's
+# own does not, and hands it as a starting guess to a transient with KLU, which takes half
+# the CPU (doc/failures/whole_circuit_time.md).
+# thermal, substrate and resistor-body nodes that wrnodev writes
+INTERNAL_NODES = {"t", "s1", "dt"}
+# The slow_cold operating point of the whole converter does not converge from scratch, so
+# it starts from the same netlist solved at the typical corner.
+TYPICAL_GUESS = {"slow_cold"}
+TYPICAL_SUPPLIES = (1.8, 1.2)
+TYPICAL_TEMPERATURE = 27
+TYPICAL_SECTIONS = {"mos_ss": "mos_tt", "mos_ff": "mos_tt", "res_wcs": "res_typ", "res_bcs": "res_typ",
+                    "cap_wcs": "cap_typ", "cap_bcs": "cap_typ", "hbt_wcs": "hbt_typ", "hbt_bcs": "hbt_typ",
+                    "dio_ss": "dio_tt", "dio_ff": "dio_tt"}
 
 # The 2 ohm reference sources take 2.4% of the span, so the ladder's LSB is smaller than 12.5 mV.
 LSB = (VRT - VRB) * LADDER / (LADDER + 2 * REFERENCE_SOURCE) / 32
@@ -46,6 +73,10 @@ BIAS_CURRENT = 50e-6
 VOLTS = ("v(vcc)", "v(vdd_d)", "v(vrt)", "v(vrb)", "v(vcm)", "v(ckin)", "v(ckinb)", "v(vin)")
 
 
+FAILED_RUN = re.compile(r"^\s*(Error|ERROR|Fatal)\b|aborted|Timestep too small|interrupted due to error|"
+                        r"Too (few|many) parameters", re.MULTILINE)
+
+
 def environment_value(name):
     value = os.environ.get(name)
     if value is None:
@@ -53,10 +84,22 @@ def environment_value(name):
     return value
 
 
-def deck(header, netlist, vdd, vdd_d, phase_degrees, stop, control):
+def chunk_samples(chunks):
+    if chunks not in (1, 2, 4) or SAMPLES % (2 * chunks):
+        raise SystemExit(f"adc: {chunks} chunks do not split {SAMPLES} samples into whole capture pairs")
+    return SAMPLES // chunks
+
+
+def stop_time(samples):
+    # reset, then the clk_half periods up to the one whose words are read last; the first
+    # capture comes about 0.9 ns after reset and the words are read 0.5 ns after their edge
+    pairs = FIRST_CAPTURE + samples // 2 + ENCODER_LATENCY
+    return RESET_END + pairs * 2 * CLOCK_PERIOD
+
+
+def deck(header, netlist, vdd, vdd_d, phase_degrees, control, start="", options=""):
     taps = " ".join(f"t{k}" for k in range(1, 32))
     codes = " ".join(f"c0_{b}" for b in range(5)) + " " + " ".join(f"c1_{b}" for b in range(5))
-    half = CLOCK_PERIOD / 2
 
     return f"""adc whole circuit at {os.environ.get('SIGNOFF_CORNER', 'unknown')}
 .include {header}
@@ -64,6 +107,8 @@ def deck(header, netlist, vdd, vdd_d, phase_degrees, stop, control):
 .include {ROOT}/cells/adc_core.spice
 .include {ROOT}/benches/encoder_cosim.inc
 .model encoder_rtl d_cosim simulation="ivlng" sim_args=["./encoder.vvp"] delay=1e-12
+{options}
+{start}
 
 * SUPPLIES AND REFERENCES
 vvcc vcc 0 {vdd}
@@ -81,11 +126,8 @@ iibias 0 ibias {BIAS_CURRENT}
 vsig sig 0 sin({VCM} {2 * AMPLITUDE} {INPUT_FREQUENCY} 0 0 {phase_degrees})
 rsig sig vin 50
 
-* CLOCK
-vckin ckin_source 0 pulse(1.35 1.55 {CLOCK_START - 15e-12} 30p 30p {half - 30e-12} {CLOCK_PERIOD})
-vckinb ckinb_source 0 pulse(1.55 1.35 {CLOCK_START - 15e-12} 30p 30p {half - 30e-12} {CLOCK_PERIOD})
-rckin ckin_source ckin 50
-rckinb ckinb_source ckinb 50
+* CLOCK AND RESET
+{CLOCK_LINES}
 vrst reset_source 0 pwl(0 0 {RESET_END} 0 {RESET_END + 30e-12} {vdd_d})
 rrst reset_source rst_n 100
 
@@ -108,32 +150,146 @@ set wr_vecnames
 def run_ngspice(deck_text, name):
     path = Path(name + ".sp")
     path.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(name + ".log", "w") as log:
         done = subprocess.run(["ngspice", "-b", str(path)], stdout=log, stderr=subprocess.STDOUT)
+    text = Path(name + ".log").read_text(errors="replace")
+    if done.returncode != 0 or FAILED_RUN.search(text):
+        raise SystemExit(f"adc: ngspice failed in {name}, see {Path(name + '.log').resolve()}")
+
+
+def typical_header(header, name):
+    lines = []
+    changed = 0
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2] in TYPICAL_SECTIONS:
+            line = f"{words[0]} {words[1]} {TYPICAL_SECTIONS[words[2]]}"
+            changed += 1
+        elif words and words[0].lower() == ".temp":
+            line = f".temp {TYPICAL_TEMPERATURE}"
+        lines.append(line)
+    if changed == 0:
+        raise SystemExit(f"adc: {header} names no corner section to swap for a typical guess")
+    Path(name).write_text("\n".join(lines) + "\n")
+    return str(Path(name).resolve())
+
+
+def mismatch_header(header, seed, name):
+    lines = []
+    changed = 0
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if (len(words) == 3 and words[0].lower() == ".lib" and not words[2].endswith("_mismatch")
+                and words[2].split("_")[0] in ("mos", "res", "cap", "hbt")):
+            line = f"{words[0]} {words[1]} {words[2]}_mismatch"
+            changed += 1
+        elif words and words[0].lower() == ".option":
+            line = " ".join(f"seed={seed}" if word.startswith("seed=") else word for word in words)
+            if "seed=" not in line:
+                line += f" seed={seed}"
+        lines.append(line)
+    if changed == 0:
+        raise SystemExit(f"adc: {header} names no model section to draw mismatch from")
+    Path(name).write_text("\n".join(lines) + "\n")
+    return str(Path(name).resolve())
+
+
+def nodeset(ic_file, name):
+    """The node voltages of an operating point as a starting guess, without device-internal nodes.
+
+    ngspice clears the matrix row of every nodeset node against every other node in each
+    iteration it clamps, so the 5,000 thermal, substrate and resistor-body nodes of the
+    converter made one iteration take seconds. Those nodes follow the circuit nodes anyway."""
+    text = Path(ic_file).read_text()
+    lines = []
+    for line in text.splitlines():
+        if not line.startswith(".ic "):
+            continue
+        node = line[len(".ic "):].split("=")[0].strip()
+        if node.rstrip(")").rsplit(".", 1)[-1] in INTERNAL_NODES:
+            continue
+        lines.append(line.replace(".ic ", ".nodeset ", 1))
+    if len(lines) < 100:
+        raise SystemExit(f"adc: {ic_file} holds {len(lines)} node voltages, too few for a starting guess")
+    Path(name).write_text("\n".join(lines) + "\n")
+    return f".include {Path(name).resolve()}"
+
+
+def run_chunk(index, header, netlist, vdd, vdd_d, phase_degrees, stop, saves, corner):
+    tag = f"chunk{index}"
+    guess = ""
+    if corner in TYPICAL_GUESS:
+        typical = typical_header(header, f"{tag}_typical_header.spice")
+        control = f"op\nwrnodev {tag}_typical.ic"
+        run_ngspice(deck(typical, netlist, *TYPICAL_SUPPLIES, phase_degrees, control), f"{tag}_typical")
+        guess = nodeset(f"{tag}_typical.ic", f"{tag}_typical_nodeset.spice")
+
+    control = f"op\nwrnodev {tag}_op.ic"
+    run_ngspice(deck(header, netlist, vdd, vdd_d, phase_degrees, control, start=guess), f"{tag}_op")
+    start = nodeset(f"{tag}_op.ic", f"{tag}_nodeset.spice")
+
+    control = (f"save {' '.join(saves)}\ntran {MAX_STEP} {stop}\nrusage all\n"
+               f"wrdata {tag}.dat {' '.join(saves)}")
+    run_ngspice(deck(header, netlist, vdd, vdd_d, phase_degrees, control, start=start, options=".options klu"), tag)
+
+
+def main():
+    folder = Path(environment_value("SIGNOFF_DIR"))
+    header = str(Path(environment_value("SIGNOFF_HEADER")).resolve())
+    netlist = str(Path(environment_value("SIGNOFF_NETLIST")).resolve())
+    vdd = float(environment_value("SIGNOFF_VDD"))
+    vdd_d = float(environment_value("SIGNOFF_VDD_D"))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    # ADC_CHUNKS=1 runs the record in one piece, to check the stitched record against it, and
+    # ADC_MISMATCH_SEED draws one die's mismatch; neither is set in sign-off.
+    chunks = int(os.environ.get("ADC_CHUNKS", CHUNKS))
+    samples = chunk_samples(chunks)
+    os.chdir(folder)
+    seed = os.environ.get("ADC_MISMATCH_SEED")
+    if seed is not None:
+        header = mismatch_header(header, int(seed), "mismatch_header.spice")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # ENCODER BUILD
+    rtl = sorted(str(p) for p in (ROOT / "rtl").glob("encoder*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", "encoder.vvp", str(ROOT / "benches/encoder_cosim.sv"), *rtl], check=True)
+
+    # SAMPLING INSTANT
+    import sampling_instant
+
+    instant = sampling_instant.measure(header, netlist, vdd, vdd_d, str(folder))
+    edges = np.asarray(instant["edges_s"], dtype=float)
+    if edges.size == 0:
+        raise SystemExit("adc: the sampling deck found no settled ck1 edge")
+    worst, worst_sndr, best_sndr = sinefit.worst_phase(AMPLITUDE_LSB, CENTRE_LSB, CYCLES, SAMPLES)
+    omega = 2 * math.pi * INPUT_FREQUENCY
+    effective = edges[0] + instant["aperture_s"] - instant["lag_s"]
+    phase = worst - omega * effective
+    start = {"phase_rad": phase, "lag_s": instant["lag_s"], "aperture_s": instant["aperture_s"],
+             "worst_phase_rad": worst, "worst_sndr_db": worst_sndr, "best_sndr_db": best_sndr, "chunks": chunks}
+    Path("start.json").write_text(json.dumps(start, indent=1) + "\n")
+
+    # CHUNKS
+    # Chunk c starts c * samples later in the same sine, so its phase moves by omega times that.
+    supplies = [f"i({name})" for name in SOURCES]
+    saves = ["v(xcore.ck1)", "v(clk_half)", "v(rst_n)", "v(ibias)", "v(sig)", "v(xcore.vin16)", *TAP_NODES,
+             *THERM_NODES, *CODE_NODES, *supplies, *VOLTS]
+    stop = stop_time(samples)
+    with ThreadPoolExecutor(max_workers=chunks) as pool:
+        jobs = []
+        for index in range(chunks):
+            chunk_phase = phase + omega * index * samples * CLOCK_PERIOD
+            degrees = math.degrees(chunk_phase % (2 * math.pi))
+            jobs.append(pool.submit(run_chunk, index, header, netlist, vdd, vdd_d, degrees, stop, saves, corner))
+        for job in jobs:
+            job.result()
+
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = Path(name + ".log").read_text(errors="replace")
-    if done.returncode != 0 or "aborted" in text or "Error" in text:
-        raise SystemExit(f"adc: ngspice failed in {name}, see {Path(name + '.log').resolve()}")
-    return cpu
+    analyse(vdd_d, cpu, chunks)
 
 
-def read_waveforms(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != len(names):
-        raise SystemExit(f"adc: {path} holds no usable waveforms")
-    waves = {}
-    for i, name in enumerate(names):
-        name = name.lower()
-        if name.endswith("#branch"):
-            name = f"i({name[:-len('#branch')]})"
-        waves[name] = data[:, i]
-    return waves
-
-
+# CAPTURE MAPPING
 def crossings(time, values, level, rising=True):
     above = values > level
     if rising:
@@ -146,6 +302,50 @@ def crossings(time, values, level, rising=True):
 
 def any_crossings(time, values, level):
     return np.sort(np.concatenate([crossings(time, values, level, True), crossings(time, values, level, False)]))
+
+
+def record_codes(waves, vdd_d, samples):
+    """Codes in sample order, and the ck1 edge that took each sample.
+
+    The demux takes sample n on the rising clk_half edge and sample n + 1 on the falling one,
+    and both words leave the encoder after ENCODER_LATENCY more rising edges."""
+    time = waves["time"]
+    half = vdd_d / 2
+    captures = crossings(time, waves["v(clk_half)"], half, rising=True)
+    captures = captures[captures > RESET_END]
+    needed = FIRST_CAPTURE + samples // 2 + ENCODER_LATENCY
+    if len(captures) < needed:
+        raise SystemExit(f"adc: {len(captures)} clk_half edges after reset, {needed} needed")
+    instants = crossings(time, waves["v(xcore.ck1)"], half, rising=True)
+    values = []
+    times = []
+    for j in range(FIRST_CAPTURE, FIRST_CAPTURE + samples // 2):
+        at = np.searchsorted(time, captures[j + ENCODER_LATENCY] + DIGITAL_SETTLE)
+        if at >= len(time):
+            raise SystemExit(f"adc: the run ends before the words of capture {j} leave the encoder")
+        for word in ("c0", "c1"):
+            bits = [waves[f"v({word}_{b})"][at] > half for b in range(5)]
+            values.append(sum(int(bit) << b for b, bit in enumerate(bits)))
+        earlier = instants[instants < captures[j] - 0.15e-9]
+        if earlier.size == 0:
+            raise SystemExit(f"adc: no ck1 edge before capture {j}")
+        times += [earlier[-1], earlier[-1] + CLOCK_PERIOD]
+    return values, times
+
+
+def average_power(waves, start, stop):
+    """Power delivered by the bench's sources into the converter's pins, in W."""
+    time = waves["time"]
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise SystemExit("adc: no waveform points in the power window")
+    energy = 0.0
+    for name, node in zip(SOURCES, VOLTS):
+        # ngspice gives a source's current flowing in at its positive terminal, so a source
+        # that delivers power has a negative current
+        energy -= np.trapezoid(waves[node][window] * waves[f"i({name})"][window], time[window])
+    power = energy / (time[window][-1] - time[window][0])
+    return power + BIAS_CURRENT * float(np.mean(waves["v(ibias)"][window]))
 
 
 def port_margins(edges, changes):
@@ -161,128 +361,98 @@ def port_margins(edges, changes):
     return float(np.min(edges - changes[before])), float(np.min(changes[after] - edges))
 
 
-def sample_instants(waves, vdd_d):
-    return crossings(waves["time"], waves["v(xcore.ck1)"], vdd_d / 2, rising=True)
-
-
-def fitted_input_lag(waves):
-    time = waves["time"]
+def fitted_lag(time, source, line):
     keep = time > 1e-9
     omega = 2 * math.pi * INPUT_FREQUENCY
     basis = np.column_stack([np.sin(omega * time[keep]), np.cos(omega * time[keep]), np.ones(keep.sum())])
-    lags = []
-    for node in ("v(sig)", "v(xcore.vin16)"):
-        sine, cosine, _ = np.linalg.lstsq(basis, waves[node][keep], rcond=None)[0]
-        lags.append(math.atan2(cosine, sine))
-    return (lags[0] - lags[1]) / omega
+    angles = []
+    for values in (source, line):
+        sine, cosine, _ = np.linalg.lstsq(basis, values[keep], rcond=None)[0]
+        angles.append(math.atan2(cosine, sine))
+    return (((angles[0] - angles[1]) + math.pi) % (2 * math.pi) - math.pi) / omega
 
 
-def main():
-    folder = Path(environment_value("SIGNOFF_DIR"))
-    header = environment_value("SIGNOFF_HEADER")
-    netlist = environment_value("SIGNOFF_NETLIST")
-    vdd = float(environment_value("SIGNOFF_VDD"))
-    vdd_d = float(environment_value("SIGNOFF_VDD_D"))
-    os.chdir(folder)
-
-    # ENCODER BUILD
-    rtl = sorted(str(p) for p in (ROOT / "rtl").glob("encoder*.sv"))
-    subprocess.run(["iverilog", "-g2012", "-o", "encoder.vvp", str(ROOT / "benches/encoder_cosim.sv"), *rtl], check=True)
-
-    # SAMPLING INSTANT
-    # The first nanoseconds are the same with any input phase, so a short run finds the clock
-    # edge at the middle slice and the input network's lag before the phase is chosen.
-    probes = ["v(xcore.ck1)", "v(sig)", "v(xcore.vin16)"]
-    control = f"save {' '.join(probes)}\ntran {MAX_STEP} {PHASE_RUN_END}\nwrdata phase.dat {' '.join(probes)}"
-    cpu = run_ngspice(deck(header, netlist, vdd, vdd_d, 0.0, PHASE_RUN_END, control), "phase")
-    settled = read_waveforms("phase.dat")
-    edges = sample_instants(settled, vdd_d)
-    edges = edges[edges > CLOCK_START + 1e-9]
-    if len(edges) == 0:
-        raise SystemExit("adc: no clock edge reached the slices in the short run")
-    lag = fitted_input_lag(settled)
-    worst, worst_sndr, best_sndr = sinefit.worst_phase(AMPLITUDE_LSB, CENTRE_LSB, CYCLES, SAMPLES)
-    omega = 2 * math.pi * INPUT_FREQUENCY
-    phase = worst - omega * (edges[0] - lag)
-    phase_degrees = math.degrees(phase % (2 * math.pi))
-    start = {"phase_rad": phase, "lag_s": lag, "worst_sndr_db": worst_sndr, "best_sndr_db": best_sndr}
-    Path("start.json").write_text(json.dumps(start, indent=1) + "\n")
-
-    # WHOLE RUN
-    supplies = [f"i({name})" for name in SOURCES]
-    saves = ["v(xcore.ck1)", "v(clk_half)", "v(rst_n)", "v(ibias)", *TAP_NODES, *THERM_NODES, *CODE_NODES,
-             *supplies, *VOLTS]
-    control = f"save {' '.join(saves)}\ntran {MAX_STEP} {STOP}\nwrdata adc.dat {' '.join(saves)}"
-    cpu += run_ngspice(deck(header, netlist, vdd, vdd_d, phase_degrees, STOP, control), "adc")
-    analyse(vdd_d, cpu)
+def read_waveforms(path):
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+    except OSError:
+        raise SystemExit(f"adc: no waveforms in {path}") from None
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise SystemExit(f"adc: {path} holds no usable waveforms")
+    waves = {}
+    for i, name in enumerate(names):
+        name = name.lower()
+        if name.endswith("#branch"):
+            name = f"i({name[:-len('#branch')]})"
+        waves[name] = data[:, i]
+    return waves
 
 
-def analyse(vdd_d, cpu):
+def analyse(vdd_d, cpu, chunks):
     start = json.loads(Path("start.json").read_text())
-    phase, lag = start["phase_rad"], start["lag_s"]
+    samples = chunk_samples(chunks)
     omega = 2 * math.pi * INPUT_FREQUENCY
-    waves = read_waveforms("adc.dat")
-    time = waves["time"]
-
-    # CODES
     half = vdd_d / 2
-    captures = crossings(time, waves["v(clk_half)"], half, rising=True)
-    captures = captures[captures > RESET_END]
-    needed = FIRST_CAPTURE + SAMPLES // 2 + 4
-    if len(captures) < needed:
-        raise SystemExit(f"adc: {len(captures)} clk_half edges after reset, {needed} needed")
-    instants = sample_instants(waves, vdd_d)
-    values = []
-    times = []
-    for j in range(FIRST_CAPTURE, FIRST_CAPTURE + SAMPLES // 2):
-        # outputs of capture j appear after rising edge j + 4
-        at = np.searchsorted(time, captures[j + 4] + DIGITAL_SETTLE)
-        for word in ("c0", "c1"):
-            bits = [waves[f"v({word}_{b})"][at] > half for b in range(5)]
-            values.append(sum(int(bit) << b for b, bit in enumerate(bits)))
-        earlier = instants[instants < captures[j] - 0.15e-9]
-        times += [earlier[-1], earlier[-1] + CLOCK_PERIOD]
+
+    values, times = [], []
+    powers, movements, setups, holds, lags, sampled = [], [], [], [], [], []
+    for index in range(chunks):
+        waves = read_waveforms(f"chunk{index}.dat")
+        time = waves["time"]
+        chunk_values, chunk_times = record_codes(waves, vdd_d, samples)
+        values += chunk_values
+        times.append(chunk_times)
+        window_start, window_stop = chunk_times[0], chunk_times[0] + samples * CLOCK_PERIOD
+        powers.append(average_power(waves, window_start, window_stop))
+        window = (time >= window_start) & (time <= window_stop)
+        movements.append(max(np.max(np.abs(waves[n][window] - np.mean(waves[n][window]))) for n in TAP_NODES))
+        # what the comparators see of that movement at their effective sampling instants
+        instants = np.asarray(chunk_times) + start["aperture_s"]
+        sampled.append(max(np.max(np.abs(np.interp(instants, time, waves[n]) - np.mean(waves[n][window])))
+                           for n in TAP_NODES))
+        lags.append(fitted_lag(time, waves["v(sig)"], waves["v(xcore.vin16)"]))
+
+        # ENCODER PORT
+        edges = any_crossings(time, waves["v(clk_half)"], half)
+        edges = edges[(edges > window_start + 0.5e-9) & (edges < window_stop)]
+        changes = np.sort(np.concatenate([any_crossings(time, waves[n], half) for n in THERM_NODES]))
+        setup, hold = port_margins(edges, changes)
+        setups.append(setup)
+        holds.append(hold)
+
     result = sinefit.measure(values, CYCLES, SAMPLES)
-    record = {"cycles": CYCLES, "samples": SAMPLES, "codes": values,
-              "corner": os.environ.get("SIGNOFF_CORNER", ""), "sample_times_ns": [t * 1e9 for t in times]}
+    sample_times = [t for chunk in times for t in chunk]
+    record = {"cycles": CYCLES, "samples": SAMPLES, "codes": values, "chunks": chunks,
+              "corner": os.environ.get("SIGNOFF_CORNER", ""), "sample_times_ns": [t * 1e9 for t in sample_times]}
     Path("codes.json").write_text(json.dumps(record, indent=1) + "\n")
 
     # SAMPLING PHASE
-    expected = (omega * (times[0] - lag) + phase) % (2 * math.pi)
-    grid = 2 * math.pi / SAMPLES
-    fitted = result["phase_rad"] % (2 * math.pi)
+    # where the ck1 edge of the first sample, less the measured lag, puts the input
+    expected = omega * (times[0][0] - lags[0]) + start["phase_rad"]
+    fitted = result["phase_rad"]
     aperture = (((fitted - expected + math.pi) % (2 * math.pi)) - math.pi) / omega
     ideal_at_fit = sinefit.ideal_sndr_db(fitted, AMPLITUDE_LSB, CENTRE_LSB, CYCLES, SAMPLES)
-
-    # POWER
-    window = (time >= times[0]) & (time <= times[0] + SAMPLES * CLOCK_PERIOD)
-    power = 0.0
-    for name, node in zip(SOURCES, VOLTS):
-        power -= np.trapezoid(waves[node][window] * waves[f"i({name})"][window], time[window])
-    power /= time[window][-1] - time[window][0]
-    power += BIAS_CURRENT * np.mean(waves["v(ibias)"][window])
-
-    # TAPS
-    movement = max(np.max(np.abs(waves[node][window] - np.mean(waves[node][window]))) for node in TAP_NODES)
-
-    # ENCODER PORT
-    edges_half = any_crossings(time, waves["v(clk_half)"], half)
-    edges_half = edges_half[(edges_half > captures[FIRST_CAPTURE] - 0.1e-9) & (edges_half < captures[FIRST_CAPTURE + SAMPLES // 2])]
-    changes = np.sort(np.concatenate([any_crossings(time, waves[node], half) for node in THERM_NODES]))
-    setup, hold = port_margins(edges_half, changes)
+    on_worst = abs(ideal_at_fit - start["worst_sndr_db"]) < 1e-6
 
     print(f"sndr_db = {result['sndr_db']:.3f}")
     print(f"max_error_lsb = {result['max_error_lsb']:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"sampling_phase_ps = {(fitted % grid) / omega * 1e12:.1f}")
+    print(f"power_mw = {np.mean(powers) * 1e3:.3f}")
+    print(f"sampling_phase_ps = {sinefit.grid_offset(fitted, start['worst_phase_rad'], SAMPLES) / omega * 1e12:.1f}")
+    print(f"on_worst_plateau = {int(on_worst)}")
     print(f"ideal_sndr_db = {ideal_at_fit:.3f}")
     print(f"ideal_worst_sndr_db = {start['worst_sndr_db']:.3f}")
     print(f"ideal_best_sndr_db = {start['best_sndr_db']:.3f}")
     print(f"aperture_ps = {aperture * 1e12:.1f}")
-    print(f"input_lag_ps = {lag * 1e12:.1f}")
-    print(f"tap_movement_mv = {movement * 1e3:.3f}")
-    print(f"port_setup_ns = {setup * 1e9:.3f}")
-    print(f"port_hold_ns = {hold * 1e9:.3f}")
+    print(f"aperture_placed_ps = {start['aperture_s'] * 1e12:.1f}")
+    print(f"input_lag_ps = {lags[0] * 1e12:.1f}")
+    print(f"input_lag_placed_ps = {start['lag_s'] * 1e12:.1f}")
+    print(f"tap_movement_mv = {max(movements) * 1e3:.3f}")
+    print(f"tap_movement_sampled_mv = {max(sampled) * 1e3:.3f}")
+    print(f"port_setup_ns = {min(setups) * 1e9:.3f}")
+    print(f"port_hold_ns = {min(holds) * 1e9:.3f}")
+    print(f"chunks = {chunks}")
     print(f"cpu_s = {cpu:.0f}")
 
 
@@ -290,6 +460,7 @@ if __name__ == "__main__":
     # With a run folder given, only the analysis is repeated on that folder's waveforms.
     if len(sys.argv) == 3:
         os.chdir(sys.argv[1])
-        analyse(float(sys.argv[2]), 0.0)
+        recorded = json.loads(Path("start.json").read_text())
+        analyse(float(sys.argv[2]), 0.0, recorded["chunks"])
     else:
         main()

@@ -7,7 +7,7 @@ clock tree with the steering gates of 31 slices
 vvcc vcc 0 {vdd}
 vvdd vdd_d 0 {vdd_d}
 ibias 0 bias_in 50u
-xbias bias_in vbn 0 bias
+xbias bias_in vbn0 vbn1 vbn2 vbn3 vbn_clock vcc 0 bias
 
 * CLOCK
 * Each side swings 0.2 V, which is 0.4 V of differential swing peak to peak.
@@ -16,7 +16,7 @@ vckinb ckinb_source 0 pulse(1.55 1.35 0.2n 30p 30p 470p 1n)
 rckin ckin_source ckin 50
 rckinb ckinb_source ckinb 50
 
-xdut ckin ckinb ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 ckd vbn vcc vdd_d 0 clock_tree
+xdut ckin ckinb ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 ckd vbn_clock vcc vdd_d 0 clock_tree
 
 * SLICE LOADS
 vslice_source slice_source 0 0.35

@@ -1,14 +1,16 @@
 headroom, slices at taps 1 and 31 with the clock tree and divider, input over the full scale
 
 * SUPPLIES AND BIAS
-* Every source but the bias current starts at zero and ramps up in the first nanosecond, so
-* the operating point holds only the bias diode. The operating point with both slices, the
-* clock tree and the divider in it does not converge at slow_cold. The bias line then needs
-* about 40 ns to settle, so the input sweep and every figure start after that.
+* Every source starts at zero and ramps up in the first nanosecond, since the operating point
+* with both slices, the clock tree and the divider in it does not converge at slow_cold. The
+* bias current ramps with vcc, since the master's cascode takes its gate from vcc. The bias
+* groups settle within about 20 ns, and the input sweep and every figure start at 40 ns.
 vcc vcc 0 pwl(0 0 1n {vdd})
 vdd vdd_d 0 pwl(0 0 1n {vdd_d})
-ibias 0 ibias 50u
-xbias ibias vbn 0 bias
+ibias 0 ibias pwl(0 0 1n 50u)
+* Slice 1 is in group 0 and slice 31 in group 3, as in the core. Group 3's line is named vbn,
+* the one bias net whose tails the headroom script reads.
+xbias ibias vbn0 vbn1 vbn2 vbn vbn_clock vcc 0 bias
 
 * LADDER
 * 2 ohm reference sources, 5 ohm segments, slices 2 to 30 and the top segment as resistors
@@ -41,7 +43,7 @@ vckin_start ckin_source ckin_pulse pwl(0 -1.35 1n 0)
 vckinb_start ckinb_source ckinb_pulse pwl(0 -1.55 1n 0)
 rckin ckin_source ckin 50
 rckinb ckinb_source ckinb 50
-xclock ckin ckinb ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 ckd vbn vcc vdd_d 0 clock_tree
+xclock ckin ckinb ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 ckd vbn_clock vcc vdd_d 0 clock_tree
 
 * BRANCH LOADS
 * clock gates of the 29 slices left out, sources and drains held at their usual levels
@@ -79,7 +81,7 @@ xdivider ckd rst_n vdd_d 0 clk_half divider
 chalf clk_half 0 30f
 
 * SLICES
-xs1 vin tap0 tap1 ck0 ckb0 vbn vcc vdd_d 0 q1 slice
+xs1 vin tap0 tap1 ck0 ckb0 vbn0 vcc vdd_d 0 q1 slice
 xs31 vin tap30 tap31 ck3 ckb3 vbn vcc vdd_d 0 q31 slice
 cq1 q1 0 50f
 cq31 q31 0 50f
@@ -90,7 +92,8 @@ cq31 q31 0 50f
 * python3 -m flashadc.headroom --save-list on a run folder of this deck
 .save v(ck0) v(ck1) v(ck2) v(ck3) v(ckb0) v(ckb1) v(ckb2) v(ckb3)
 .save v(ckd) v(ckin) v(ckinb) v(clk_half) v(ibias) v(q1) v(q31) v(rst_n)
-.save v(tap1) v(tap31) v(vbn) v(vcc) v(vdd_d) v(vin) v(xclock.divider_mid) v(xclock.in_n)
+.save v(tap1) v(tap31) v(vbn) v(vbn0) v(vbn1) v(vbn2) v(vbn_clock) v(vcc)
+.save v(vdd_d) v(vin) v(xbias.cascode) v(xbias.master) v(xbias.ptop) v(xbias.step) v(xclock.divider_mid) v(xclock.in_n)
 .save v(xclock.in_p) v(xclock.in_tail) v(xclock.xbranch0.amp_ck) v(xclock.xbranch0.amp_ckb) v(xclock.xbranch0.first_ck) v(xclock.xbranch0.first_ckb) v(xclock.xbranch0.level_n) v(xclock.xbranch0.level_p)
 .save v(xclock.xbranch0.out_n) v(xclock.xbranch0.out_p) v(xclock.xbranch0.second_ck) v(xclock.xbranch0.second_ckb) v(xclock.xbranch0.tail) v(xclock.xbranch0.xconvert_ck.common) v(xclock.xbranch0.xconvert_ck.mirror) v(xclock.xbranch0.xconvert_ckb.common)
 .save v(xclock.xbranch0.xconvert_ckb.mirror) v(xclock.xbranch1.amp_ck) v(xclock.xbranch1.amp_ckb) v(xclock.xbranch1.first_ck) v(xclock.xbranch1.first_ckb) v(xclock.xbranch1.level_n) v(xclock.xbranch1.level_p) v(xclock.xbranch1.out_n)

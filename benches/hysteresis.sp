@@ -4,7 +4,9 @@ slice hysteresis after a full-scale previous decision
 vcc vcc 0 {vdd}
 vdd vdd_d 0 {vdd_d}
 ibias 0 ibias 50u
-xbias ibias vbn 0 bias
+* The slice at tap 16 is in group 1, as in the core. Its group diode carries one slice and
+* not eight, so vbn moves less at the clock crossings than in the core.
+xbias ibias vbn0 vbn1 vbn2 vbn3 vbn_clock vcc 0 bias
 
 * LADDER
 * the rest of the ladder and the 2 ohm reference sources, slice at tap 16
@@ -29,7 +31,7 @@ rck ckd ck 50
 rckb ckbd ckb 50
 
 * DUT
-xdut vin rlo rhi ck ckb vbn vcc vdd_d 0 q slice
+xdut vin rlo rhi ck ckb vbn1 vcc vdd_d 0 q slice
 * encoder input and wiring
 cq q 0 50f
 

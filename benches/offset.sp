@@ -4,7 +4,9 @@ slice offset, slow ramp across the threshold while clocked
 vcc vcc 0 {vdd}
 vdd vdd_d 0 {vdd_d}
 ibias 0 ibias 50u
-xbias ibias vbn 0 bias
+* The slice at tap 16 is in group 1, as in the core. Its group diode carries one slice and
+* not eight, so vbn moves less at the clock crossings than in the core.
+xbias ibias vbn0 vbn1 vbn2 vbn3 vbn_clock vcc 0 bias
 
 * LADDER
 * the rest of the ladder and the 2 ohm reference sources, slice at tap 16
@@ -28,7 +30,7 @@ rck ckd ck 50
 rckb ckbd ckb 50
 
 * DUT
-xdut vin rlo rhi ck ckb vbn vcc vdd_d 0 q slice
+xdut vin rlo rhi ck ckb vbn1 vcc vdd_d 0 q slice
 * encoder input and wiring
 cq q 0 50f
 
@@ -40,7 +42,9 @@ alterparam vtap = $&tap
 reset
 tran 10p 68n
 let half = mean(v(vdd_d))/2
-meas tran tup when v(q)=$&half rise=1
+* q can pulse at the first edge while the latches leave the operating point's state, so the
+* search starts with the ramp.
+meas tran tup when v(q)=$&half rise=1 td=2n
 meas tran tdown when v(q)=$&half fall=1 from=36n
 * the decision shows at q within the same period, so the latching edge is the one before
 let kup = floor((tup - 0.5n)/1n)

@@ -171,7 +171,7 @@ def deck(corner, seed, reverse=False):
         f"vcc vcc 0 {settings['vdd']}",
         f"vdd vdd_d 0 {settings['vdd_d']}",
         "ibias 0 ibias 50u",
-        "xbias ibias vbn 0 bias",
+        "xbias ibias vbn0 vbn1 vbn2 vbn3 vbn_clock vcc 0 bias",
         "",
         "* TRACK MODE",
         "vck ck 0 0",
@@ -191,7 +191,7 @@ def deck(corner, seed, reverse=False):
     for k in range(1, SLICES + 1):
         lines.append(f"vnom{k} nom{k} shift {VRB + k * LSB:.6f}")
         lines.append(f"rsrc{k} nom{k} vin{k} 25")
-        lines.append(f"xs{k} vin{k} tap{k - 1} tap{k} ck ckb vbn vcc vdd_d 0 q{k} slice")
+        lines.append(f"xs{k} vin{k} tap{k - 1} tap{k} ck ckb vbn{group(k)} vcc vdd_d 0 q{k} slice")
     saved = " ".join(f"vin{k} tap{k} xs{k}.mp xs{k}.mn" for k in range(1, SLICES + 1))
     vectors = " ".join(column_names())
     lines += [
@@ -209,6 +209,11 @@ def deck(corner, seed, reverse=False):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def group(slice_number):
+    """Bias group of a slice, eight slices a group as in the core."""
+    return (slice_number - 1) // 8
 
 
 def expected_points():
@@ -278,8 +283,9 @@ def note(results, checks, reversed_runs):
         "",
         "We take the comparator offsets of the converter model from a DC sweep of 31 separately "
         "drawn slices held in track mode (ck = 0, ckb = vdd_d), from the schematic. Each slice has "
-        "its own ladder segment between vrb = 1.2 V and vrt = 1.6 V, both through 2 ohm, one bias "
-        "cell sets 50 uA, and each slice's input comes from a 25 ohm source at its nominal tap. "
+        "its own ladder segment between vrb = 1.2 V and vrt = 1.6 V, both through 2 ohm, the bias "
+        "block feeds the slices in groups of eight as in the core, and each slice's input comes "
+        "from a 25 ohm source at its nominal tap. "
         "A shift common to all inputs is swept from -15 mV to +15 mV in 0.1 mV steps.",
         "",
         "The threshold of a slice is the input at which v(mp) = v(mn) in its master latch, "

@@ -4,45 +4,45 @@
 
 * INPUT AND BIAS
 xterm vin vcm gnd vin_term
-xbias ibias vbn gnd bias
+xbias ibias vbn0 vbn1 vbn2 vbn3 vbn_clock vcc gnd bias
 
 * CLOCK
-xclock ckin ckinb ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 ckd vbn vcc vdd_d gnd clock_tree
+xclock ckin ckinb ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 ckd vbn_clock vcc vdd_d gnd clock_tree
 xdivider ckd rst_n vdd_d gnd clk_half divider
 
 * SLICES
 * slice k holds ladder segment k, tap 0 is vrb
-xs1 vin1 vrb tap1 ck0 ckb0 vbn vcc vdd_d gnd t1 slice
-xs2 vin2 tap1 tap2 ck0 ckb0 vbn vcc vdd_d gnd t2 slice
-xs3 vin3 tap2 tap3 ck0 ckb0 vbn vcc vdd_d gnd t3 slice
-xs4 vin4 tap3 tap4 ck0 ckb0 vbn vcc vdd_d gnd t4 slice
-xs5 vin5 tap4 tap5 ck0 ckb0 vbn vcc vdd_d gnd t5 slice
-xs6 vin6 tap5 tap6 ck0 ckb0 vbn vcc vdd_d gnd t6 slice
-xs7 vin7 tap6 tap7 ck0 ckb0 vbn vcc vdd_d gnd t7 slice
-xs8 vin8 tap7 tap8 ck0 ckb0 vbn vcc vdd_d gnd t8 slice
-xs9 vin9 tap8 tap9 ck1 ckb1 vbn vcc vdd_d gnd t9 slice
-xs10 vin10 tap9 tap10 ck1 ckb1 vbn vcc vdd_d gnd t10 slice
-xs11 vin11 tap10 tap11 ck1 ckb1 vbn vcc vdd_d gnd t11 slice
-xs12 vin12 tap11 tap12 ck1 ckb1 vbn vcc vdd_d gnd t12 slice
-xs13 vin13 tap12 tap13 ck1 ckb1 vbn vcc vdd_d gnd t13 slice
-xs14 vin14 tap13 tap14 ck1 ckb1 vbn vcc vdd_d gnd t14 slice
-xs15 vin15 tap14 tap15 ck1 ckb1 vbn vcc vdd_d gnd t15 slice
-xs16 vin16 tap15 tap16 ck1 ckb1 vbn vcc vdd_d gnd t16 slice
-xs17 vin17 tap16 tap17 ck2 ckb2 vbn vcc vdd_d gnd t17 slice
-xs18 vin18 tap17 tap18 ck2 ckb2 vbn vcc vdd_d gnd t18 slice
-xs19 vin19 tap18 tap19 ck2 ckb2 vbn vcc vdd_d gnd t19 slice
-xs20 vin20 tap19 tap20 ck2 ckb2 vbn vcc vdd_d gnd t20 slice
-xs21 vin21 tap20 tap21 ck2 ckb2 vbn vcc vdd_d gnd t21 slice
-xs22 vin22 tap21 tap22 ck2 ckb2 vbn vcc vdd_d gnd t22 slice
-xs23 vin23 tap22 tap23 ck2 ckb2 vbn vcc vdd_d gnd t23 slice
-xs24 vin24 tap23 tap24 ck2 ckb2 vbn vcc vdd_d gnd t24 slice
-xs25 vin25 tap24 tap25 ck3 ckb3 vbn vcc vdd_d gnd t25 slice
-xs26 vin26 tap25 tap26 ck3 ckb3 vbn vcc vdd_d gnd t26 slice
-xs27 vin27 tap26 tap27 ck3 ckb3 vbn vcc vdd_d gnd t27 slice
-xs28 vin28 tap27 tap28 ck3 ckb3 vbn vcc vdd_d gnd t28 slice
-xs29 vin29 tap28 tap29 ck3 ckb3 vbn vcc vdd_d gnd t29 slice
-xs30 vin30 tap29 tap30 ck3 ckb3 vbn vcc vdd_d gnd t30 slice
-xs31 vin31 tap30 tap31 ck3 ckb3 vbn vcc vdd_d gnd t31 slice
+xs1 vin1 vrb tap1 ck0 ckb0 vbn0 vcc vdd_d gnd t1 slice
+xs2 vin2 tap1 tap2 ck0 ckb0 vbn0 vcc vdd_d gnd t2 slice
+xs3 vin3 tap2 tap3 ck0 ckb0 vbn0 vcc vdd_d gnd t3 slice
+xs4 vin4 tap3 tap4 ck0 ckb0 vbn0 vcc vdd_d gnd t4 slice
+xs5 vin5 tap4 tap5 ck0 ckb0 vbn0 vcc vdd_d gnd t5 slice
+xs6 vin6 tap5 tap6 ck0 ckb0 vbn0 vcc vdd_d gnd t6 slice
+xs7 vin7 tap6 tap7 ck0 ckb0 vbn0 vcc vdd_d gnd t7 slice
+xs8 vin8 tap7 tap8 ck0 ckb0 vbn0 vcc vdd_d gnd t8 slice
+xs9 vin9 tap8 tap9 ck1 ckb1 vbn1 vcc vdd_d gnd t9 slice
+xs10 vin10 tap9 tap10 ck1 ckb1 vbn1 vcc vdd_d gnd t10 slice
+xs11 vin11 tap10 tap11 ck1 ckb1 vbn1 vcc vdd_d gnd t11 slice
+xs12 vin12 tap11 tap12 ck1 ckb1 vbn1 vcc vdd_d gnd t12 slice
+xs13 vin13 tap12 tap13 ck1 ckb1 vbn1 vcc vdd_d gnd t13 slice
+xs14 vin14 tap13 tap14 ck1 ckb1 vbn1 vcc vdd_d gnd t14 slice
+xs15 vin15 tap14 tap15 ck1 ckb1 vbn1 vcc vdd_d gnd t15 slice
+xs16 vin16 tap15 tap16 ck1 ckb1 vbn1 vcc vdd_d gnd t16 slice
+xs17 vin17 tap16 tap17 ck2 ckb2 vbn2 vcc vdd_d gnd t17 slice
+xs18 vin18 tap17 tap18 ck2 ckb2 vbn2 vcc vdd_d gnd t18 slice
+xs19 vin19 tap18 tap19 ck2 ckb2 vbn2 vcc vdd_d gnd t19 slice
+xs20 vin20 tap19 tap20 ck2 ckb2 vbn2 vcc vdd_d gnd t20 slice
+xs21 vin21 tap20 tap21 ck2 ckb2 vbn2 vcc vdd_d gnd t21 slice
+xs22 vin22 tap21 tap22 ck2 ckb2 vbn2 vcc vdd_d gnd t22 slice
+xs23 vin23 tap22 tap23 ck2 ckb2 vbn2 vcc vdd_d gnd t23 slice
+xs24 vin24 tap23 tap24 ck2 ckb2 vbn2 vcc vdd_d gnd t24 slice
+xs25 vin25 tap24 tap25 ck3 ckb3 vbn3 vcc vdd_d gnd t25 slice
+xs26 vin26 tap25 tap26 ck3 ckb3 vbn3 vcc vdd_d gnd t26 slice
+xs27 vin27 tap26 tap27 ck3 ckb3 vbn3 vcc vdd_d gnd t27 slice
+xs28 vin28 tap27 tap28 ck3 ckb3 vbn3 vcc vdd_d gnd t28 slice
+xs29 vin29 tap28 tap29 ck3 ckb3 vbn3 vcc vdd_d gnd t29 slice
+xs30 vin30 tap29 tap30 ck3 ckb3 vbn3 vcc vdd_d gnd t30 slice
+xs31 vin31 tap30 tap31 ck3 ckb3 vbn3 vcc vdd_d gnd t31 slice
 xtop tap31 vrt gnd ladder_top
 
 * WIRE LOADS

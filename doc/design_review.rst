@@ -3,7 +3,9 @@ Design review findings
 
 The plan was reviewed before any circuit was drawn. The table keeps each failing case found,
 its severity, the fix taken and the test or run that now covers it. A later review of the plan
-added cases C1 to C3, entered below the first ten.
+added cases C1 to C3, entered below the first ten. Cases C4 to C16 come from the first
+whole-circuit runs, from a second review of the plan (its R11 to R14) and from a check of the
+measurement code against an independent reference.
 
 .. list-table::
    :header-rows: 1
@@ -86,8 +88,8 @@ added cases C1 to C3, entered below the first ten.
        overwrites the held decision. The load drop of both currents breaks the headroom
        budget.
      - blocks the specification
-     - The preamp has its own loads (420 ohm) in series with the common resistors (147 ohm).
-       The master latch has its own loads (373 ohm) to the same common nodes, so the common
+     - The preamp has its own loads (510 ohm) in series with the common resistors (60 ohm).
+       The master latch has its own loads (about 460 ohm) to the same common nodes, so the common
        resistors are shared while no pair sits on another stage's collector node. The track
        device on pp has its collector on the side that hangs from pp's common node, which
        makes the coupling negative feedback, as in the common-resistor latch of the thesis
@@ -109,3 +111,101 @@ added cases C1 to C3, entered below the first ten.
      - The model must add each slice's cross-coupled offset, from the same mismatch draw and
        referred to the input at that corner, to its track-mode threshold.
      - not built yet; the rule stands in the model's pending row
+   * - C4
+     - One bias diode fed 727 tail units through one vbn line of about 26 pF, a time constant
+       near 47 ns. Preamp tail drains moving 0.1 V with the input shifted vbn by about 5 mV
+       for about 50 ns, so every tail current carried the input of the last 50 samples, and
+       each clock crossing dipped vbn by about 10 mV at slow_cold.
+     - blocks the specification
+     - Distributed bias: the bench current is mirrored up in two steps of about seven and
+       fed to a local diode and cmim for each group of eight slices and for the clock tree
+       (doc/bias_distribution.md).
+     - bias bench (settle_ns, input_memory_mv, crossing_kick_mv) at every corner;
+       ``make stitch-check`` at tt (doc/whole_circuit_record.md)
+   * - C5
+     - The whole-circuit record took about 115 minutes of CPU a corner and did not finish
+       inside the bench's limit in CI.
+     - costs CI time
+     - Sparse operating point, KLU transient started from the circuit nodes of that point
+       (a guess with every device-internal node cost seconds an iteration), a sine clock, and
+       the record in two chunks of 32 samples run side by side
+       (doc/failures/whole_circuit_time.md).
+     - the adc bench prints cpu_s; CI time is recorded in the README
+   * - C6
+     - The whole-circuit operating point does not converge at slow_cold from scratch.
+     - blocks the specification
+     - The adc bench solves the typical corner first and starts the slow_cold operating
+       point from its circuit nodes (doc/failures/whole_circuit_start.md).
+     - sndr and conversion figures at slow_cold in the adc bench
+   * - C7
+     - (plan R11) A bound on the dip of vbn at each clock crossing needs about 235 pF and
+       26 mA of diode current, which breaks the power row.
+     - blocks the specification
+     - No dip bound. The kick repeats every cycle and carries no input memory; it is cut at
+       its source, the slave tail falling to 0.08 V at the crossing.
+     - bias bench crossing_kick_mv; headroom bench hv tail VDS; slave_tail_crossing stands
+       in signoff/pending
+   * - C8
+     - (plan R12) No chunk can start at slow_cold, and one up-mirror of 50 uA into about 52
+       units settles in about 26 ns before each group charges its own gates.
+     - blocks the specification
+     - Two mirror steps of about seven, settling within 30 ns at slow_cold counted with the
+       gates each stage charges; the slow_cold start of C6.
+     - bias bench settle_ns at slow_cold
+   * - C9
+     - (plan R13) Four chunks a corner and a fault aimed at an adc row put CI near 50 minutes
+       on 8 cores.
+     - costs CI time
+     - Two chunks of 32 samples, the sampling phase from short decks, no circuit fault aimed
+       at a row that the adc bench gives.
+     - CI time recorded in the README
+   * - C10
+     - (plan R14) A bias group for each slice spends the 17 mV of base-collector margin at
+       slow_cold on mirror mismatch.
+     - costs margin
+     - Groups of eight slices with local diodes of about twelve units.
+     - headroom bench at slow_cold with mismatch samples (doc/bias_distribution.md)
+   * - C11
+     - The aimed sampling phase missed: the fitted sampling instant came 146 ps ahead of the
+       ck1 crossing, so the record sat near 31.84 dB of the ideal quantizer and not at its
+       worst plateau of 31.39 dB.
+     - blocks the specification
+     - The phase is aimed with the effective sampling instant, the ck1 edge plus the slice's
+       aperture from a short deck, and the input lag of the input network.
+     - the adc bench prints on_worst_plateau, sampling_phase_ps (signed) and the aperture
+       and lag it aimed with beside those it found
+   * - C12
+     - worst_phase started its grid at exactly 0, where two samples sit on a threshold, and
+       reported 31.379 dB where the worst plateau is 31.392 dB (26.417 against 26.502 dB
+       at 9 LSB). It also accepted amplitudes of -5 and 40 LSB.
+     - costs margin
+     - The grid starts off the threshold phases, every plateau between threshold phases is
+       checked, and an amplitude outside the codes is refused.
+     - tests/test_sinefit.py
+   * - C13
+     - The adc bench printed the sampling phase wrapped into one grid step, so a sample
+       2 ps early of the worst phase printed as 109 ps; its analysis had no test.
+     - costs margin
+     - A signed grid offset; the capture mapping, the order of the two words and the sign
+       of power tested on synthetic waveforms with known answers.
+     - tests/test_sinefit.py, tests/test_adc_bench.py
+   * - C14
+     - The histogram accepted one hit per code (DNL 0) and a sine-wave histogram (DNL 0.61 on
+       an ideal quantizer).
+     - blocks the specification
+     - At least 16 hits on average on the inner codes, and a histogram shaped like a sine's
+       is refused.
+     - tests/test_histogram.py
+   * - C15
+     - The encoder in the transient is compiled logic and draws nothing from vdd_d, so
+       power_mw leaves out its power.
+     - costs margin
+     - Said beside every power figure until the encoder flow gives the encoder's power.
+     - README and datasheet
+   * - C16
+     - The taps moved 21.5 mV peak in the whole circuit, of which about 3.6 mV follows the
+       input slope and 3 to 4 mV rms follows neither the input nor its slope.
+     - costs margin
+     - The adc bench prints the movement the comparators see at their sampling instants
+       (tap_movement_sampled_mv) beside the peak.
+     - adc bench at every corner

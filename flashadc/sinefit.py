@@ -1,5 +1,6 @@
 import json
 import math
+import numbers
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,9 @@ CENTRE_LSB = 16.0
 
 MINIMUM_SAMPLES = 4  # one more than the fitted parameters
 PHASE_GRID_POINTS = 2000
+GRID_OFFSET = (math.sqrt(5) - 1) / 2  # of a grid step
 REFINE_STEPS = 40
+EDGE_TOLERANCE = 1e-9  # rad
 
 
 # CODES
@@ -136,41 +139,119 @@ def ideal_sndr_db(phase, amplitude=AMPLITUDE_LSB, offset=CENTRE_LSB, cycles=CYCL
     return measure(codes, cycles, samples)["sndr_db"]
 
 
-def phase_extremes(function, period, points=PHASE_GRID_POINTS):
+def check_sine(amplitude, offset):
+    for name, value in (("amplitude", amplitude), ("offset", offset)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise ValueError(f"{name} must be a finite number, got {value!r}")
+    if amplitude <= 0:
+        raise ValueError(f"amplitude must be positive, got {amplitude} LSB")
+    if offset - amplitude < 0 or offset + amplitude > CODE_COUNT:
+        raise ValueError(
+            f"a sine of {amplitude} LSB about {offset} LSB spans {offset - amplitude:g} to "
+            f"{offset + amplitude:g} LSB, outside the codes 0..{CODE_COUNT - 1}"
+        )
+
+
+def threshold_phases(amplitude, offset, samples):
+    """Input phases in [0, 2 pi / samples) where a sample sits exactly on a threshold.
+
+    The codes only change at these phases. Every sample's angle is the input phase plus a whole
+    number of 2 pi / samples, so all samples cross a threshold at the same phases modulo that period."""
+    period = 2 * np.pi / samples
+    ratio = (np.arange(1, CODE_COUNT) - offset) / amplitude
+    ratio = ratio[np.abs(ratio) <= 1]
+    angles = np.concatenate([np.arcsin(ratio), np.pi - np.arcsin(ratio)])
+    return _distinct(angles % period, period)
+
+
+def _distinct(phases, period):
+    # Merge edges closer than EDGE_TOLERANCE, since they are one phase split by rounding
+    # (with an integer offset and an even record every edge is two samples at once).
+    phases = np.sort(np.asarray(phases, dtype=float) % period)
+    if phases.size == 0:
+        return phases
+    keep = np.append(True, np.diff(phases) > EDGE_TOLERANCE)
+    phases = phases[keep]
+    if phases.size > 1 and phases[0] + period - phases[-1] <= EDGE_TOLERANCE:
+        phases = phases[:-1]
+    return phases
+
+
+def _edge_between(edges, start, stop, period):
+    # the known edge strictly between two neighbouring candidates, which are less than a period apart
+    shift = math.floor(start / period) * period
+    extended = np.concatenate([edges, edges + period]) + shift
+    inside = extended[(extended > start) & (extended < stop)]
+    return float(inside[0]) if inside.size else None
+
+
+# PHASE SEARCH
+def phase_extremes(function, period, points=PHASE_GRID_POINTS, edges=()):
     """Lowest and highest value of a periodic function that is constant between steps.
 
+    The grid is searched, and with the phases where the function may step (edges) also the
+    middle of every plateau between them, so a plateau narrower than one grid step is found.
     Returns (worst phase, worst value, best phase, best value), each phase in [0, period)."""
-    grid = np.arange(points) * period / points
-    values = np.array([function(phase) for phase in grid])
-    worst = _plateau_middle(function, grid, values, int(np.argmin(values)), period)
-    best = _plateau_middle(function, grid, values, int(np.argmax(values)), period)
+    if isinstance(points, bool) or not isinstance(points, numbers.Integral) or points < 1:
+        raise ValueError(f"points must be a positive integer, got {points!r}")
+    edges = _distinct(edges, period)
+
+    # The grid starts an irrational fraction of a step from zero, because phases such as 0
+    # and half a period put samples exactly on thresholds when the sine is symmetric.
+    grid = (np.arange(points) + GRID_OFFSET) * period / points
+    if edges.size:
+        distance = np.abs(grid[:, None] - edges[None, :]) % period
+        grid = grid[np.minimum(distance, period - distance).min(axis=1) > EDGE_TOLERANCE]
+        following = np.append(edges[1:], edges[0] + period)
+        grid = np.concatenate([grid, ((edges + following) / 2) % period])
+    phases = np.sort(grid)
+
+    values = np.array([function(phase) for phase in phases])
+    worst = _plateau_middle(function, phases, values, int(np.argmin(values)), period, edges)
+    best = _plateau_middle(function, phases, values, int(np.argmax(values)), period, edges)
     return worst[0], worst[1], best[0], best[1]
 
 
-def _plateau_middle(function, grid, values, index, period):
-    # The ideal quantizer's SNDR only changes where a sample crosses a threshold, so we
-    # refine by locating both edges of the plateau around the grid pick and take its middle.
-    points = len(grid)
-    step = period / points
+def _plateau_middle(function, phases, values, index, period, edges):
+    # The ideal quantizer's SNDR only changes where a sample crosses a threshold, so we find
+    # both edges of the plateau around the pick, at a known edge or by bisection, and take its middle.
+    points = len(phases)
     level = values[index]
 
     def same(value):
         return abs(value - level) < 1e-9
 
-    low = high = index
-    while index - low < points - 1 and same(values[(low - 1) % points]):
+    def position(step):
+        # phase of the candidate step places from the pick, unwrapped
+        turns, place = divmod(index + step, points)
+        return phases[place] + turns * period
+
+    def joined(near, far):
+        start, stop = sorted((position(near), position(far)))
+        return same(values[(index + far) % points]) and _edge_between(edges, start, stop, period) is None
+
+    low = high = 0
+    while high - low < points - 1 and joined(low, low - 1):
         low -= 1
-    while high - low < points - 1 and same(values[(high + 1) % points]):
+    while high - low < points - 1 and joined(high, high + 1):
         high += 1
     if high - low == points - 1:
-        return period / 2, float(level)
+        return float(phases[index]), float(level)
 
-    left = _edge(function, low * step, (low - 1) * step, period, same)
-    right = _edge(function, high * step, (high + 1) * step, period, same)
-    return ((left + right) / 2) % period, float(level)
+    left = _plateau_edge(function, position(low), position(low - 1), period, edges, same)
+    right = _plateau_edge(function, position(high), position(high + 1), period, edges, same)
+    middle = ((left + right) / 2) % period
+    # Keep the pick when the middle is off the level, since then a step hid between two equal
+    # candidates (two equal plateaus either side of a degenerate phase, when no edges are given).
+    if not same(function(middle)):
+        return float(phases[index]), float(level)
+    return middle, float(level)
 
 
-def _edge(function, inside, outside, period, same):
+def _plateau_edge(function, inside, outside, period, edges, same):
+    known = _edge_between(edges, *sorted((inside, outside)), period)
+    if known is not None:
+        return known
     for _ in range(REFINE_STEPS):
         middle = (inside + outside) / 2
         if same(function(middle % period)):
@@ -180,13 +261,32 @@ def _edge(function, inside, outside, period, same):
     return inside
 
 
-def worst_phase(amplitude=AMPLITUDE_LSB, offset=CENTRE_LSB, cycles=CYCLES, samples=SAMPLES):
+def worst_phase(amplitude=AMPLITUDE_LSB, offset=CENTRE_LSB, cycles=CYCLES, samples=SAMPLES,
+                points=PHASE_GRID_POINTS):
     """Input phase in [0, 2 pi / samples) where the ideal quantizer's SNDR is lowest.
 
     Returns (phase, worst SNDR, best SNDR) in radians and dB."""
     check_numbers(cycles, samples)
+    check_sine(amplitude, offset)
     phase, worst, _, best = phase_extremes(
         lambda phase: ideal_sndr_db(phase, amplitude, offset, cycles, samples),
         2 * np.pi / samples,
+        points,
+        threshold_phases(amplitude, offset, samples),
     )
     return phase, worst, best
+
+
+def grid_offset(phase, reference, samples=SAMPLES):
+    """Signed distance of phase from reference on the grid of 2 pi / samples, in [-pi / samples, pi / samples)."""
+    if isinstance(samples, bool) or not isinstance(samples, numbers.Integral) or samples < 1:
+        raise ValueError(f"samples must be a positive integer, got {samples!r}")
+    for name, value in (("phase", phase), ("reference", reference)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise ValueError(f"{name} must be a finite number, got {value!r}")
+    grid = 2 * math.pi / samples
+    offset = (phase - reference + grid / 2) % grid - grid / 2
+    # a tiny negative difference rounds up to a whole grid step
+    if offset >= grid / 2:
+        offset -= grid
+    return offset

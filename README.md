@@ -18,39 +18,27 @@ which demultiplexes 1:2, corrects bubbles and converts thermometer to Gray to bi
                       t31        t30        t1
                       └──────────┴──┬───────┘
  ckin/ckinb ─[clock_tree]─► ck/ckb to the slices, ckd ─[divider]─ clk_half ─► encoder ─► code0, code1
- ibias ─[bias]── vbn to every tail
-```
+ ibias ─[bias]── vbn0..vbn3 to the four ## Results
 
-## Results
+All figures come from the schematic with estimated wire loads; the slice is not drawn yet. The
+whole-circuit figures are from the adc bench in two chunks of 32 samples (doc/whole_circuit_record.md).
 
-Figures from one run of `.ci/run` (`signoff run signoff/flash_adc.toml`) on a clean clone, all
-on the schematic with estimated wire loads. In that run the whole-circuit bench reached its
-70-minute limit at tt and fast_hot before it gave figures, so the adc rows have none yet; its
-limit is now 100 minutes. At slow_cold its operating point does not converge
-(doc/failures/whole_circuit_start.md).
+RESULTS_TABLE
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| conversion_tt, conversion | ≤ 1.5 LSB | not measured yet | no figure | not measured yet | adc |
-| sndr | ≥ 28 dB | not measured yet | no figure | not measured yet | adc |
-| power | ≤ 80 mW | not measured yet | | | adc |
-| offset_sigma | ≤ 1.5 mV | 1.14 mV (30 samples) | | | offset |
-| hysteresis | ≤ 1.25 mV | 0.51 mV | 0.51 mV | 0.79 mV | hysteresis |
-| resolve_time | ≤ 0.5 ns | | 0.451 ns | | resolve |
-| hbt_vce | ≤ 1.5 V | | 1.22 V | 1.25 V | headroom |
-| hbt_vbc | ≤ 0.2 V | | 0.183 V | 0.178 V | headroom |
-| encoder_bench | 0 failures | 0 | | | encoder_bench |
-| encoder_reset | 0 unknown outputs | 0 | | | encoder_reset |
+The power figure leaves out the encoder, which runs as compiled logic in the transient and
+draws nothing from vdd_d; its power comes with the encoder's flow.
 
-The headroom bench also prints the largest VGS of an lv steering device while its gate is low
-(-0.002 V at slow_cold, -0.276 V at fast_hot), the largest voltage across any lv terminal pair
-(1.30 V and 1.53 V) and the smallest VDS of any hv tail (0.084 V and 0.386 V). The track-mode
-offset sigma of 31 separately drawn slices on the schematic, from `make track-offsets`, is 0.98 mV at tt,
-0.80 mV at slow_cold and 1.23 mV at fast_hot (doc/track_offsets.md).
+The headroom bench also prints the largest VGS of an lv steering device while its gate is low,
+the largest voltage across any lv terminal pair and the smallest VDS of an hv tail on group 3's
+bias line (slice 31); its script reads one bias net, so slice 1 and the clock tree are not
+covered by it (doc/bias_distribution.md). The
+track-mode offset sigma of 31 separately drawn slices on the schematic, from `make
+track-offsets`, is 0.98 mV at tt, 0.80 mV at slow_cold and 1.23 mV at fast_hot
+(doc/track_offsets.md, single bias line). The bias bench's figures are in
+doc/bias_distribution.md.
 
-Every figure above is from the schematic with estimated wire loads; the slice is not drawn
-yet. The model, the encoder's timing flow and the datasheet are not built yet, and their rows
-stand in `signoff/pending` with every other figure not yet met.
+The model, the encoder's timing flow and the datasheet are not built yet, and their rows stand
+in `signoff/pending` with every other figure not yet met.
 
 ## Commands
 
@@ -59,10 +47,11 @@ stand in `signoff/pending` with every other figure not yet met.
 | `make typical` | runs the whole converter at typical with the encoder in the transient and prints its figures |
 | `make test` | runs the measurement code's tests, the encoder's self-checking bench and reset test, and the cosimulation check |
 
-Other targets: `make signoff` (every check, as CI runs it), `make track-offsets` (track-mode
-offsets of 31 slices at each corner, recorded in doc/track_offsets.md), `make tables` (sizing
-tables in sizing/tables), `make plot` (the reconstructed waveform of the last typical run),
-`make divider_check`.
+Other targets: `make signoff` (every check, as CI runs it), `make stitch-check` (the record in
+two chunks against one run at tt), `make adc-mismatch` (the whole converter at tt with one
+die's mismatch, seed 1), `make track-offsets` (track-mode offsets of 31 slices at each corner,
+recorded in doc/track_offsets.md), `make tables` (sizing tables in sizing/tables), `make plot`
+(the reconstructed waveform of the last typical run), `make divider_check`, `make clock-check`.
 
 ## Sign-off
 
@@ -72,18 +61,29 @@ SIGNOFF PASS is signed off. Rows not met yet are listed, with their figure and r
 `signoff/pending`, which CI prints.
 
 CI (`.ci/run`) installs what it uses, builds the encoder, runs `make test` and then
-`signoff run signoff/flash_adc.toml`. One run of `.ci/run` on a clean clone took 72 minutes on 8 cores,
-nearly all of it the whole-circuit bench, whose corners run side by side, against the 30
-minutes that CI aims at. It ended SIGNOFF FAIL because that bench reached its 70-minute limit
-before it gave figures at tt. The bench may now take up to 100 minutes, which keeps CI inside its
-120, and its rows stand in `signoff/pending` until it gives figures.
+`signoff run signoff/flash_adc.toml`.
+
+CI_TIME
 
 ## CPU time
 
-Before the slice's device count was fixed, a one-slice 10 ns transient at slow_cold took 13.4 s
-of CPU with the sparse solver and a 2 ps step, which scales to about 55 minutes for 31 slices
-and 80 ns. The whole-circuit bench uses a 20 ps largest step and saves only the encoder
-outputs, the slice outputs, three taps, the clock of the middle slice and the supplies. Its own
+The whole converter has 27,321 equations, about 2,400 npn13G2 instances with their thermal
+nodes and about 700 PSP MOS devices, and their evaluation is most of each Newton iteration:
+about 21 ms at tt with KLU when the machine is otherwise idle, and twice that when six or more
+such runs share it. A record needs about 860 iterations per simulated ns. Each chunk of the
+record finds its operating point with the sparse solver and runs its transient with KLU,
+started from the circuit nodes of that point (doc/failures/whole_circuit_time.md). At
+slow_cold it first solves the typical corner for a starting guess
+(doc/failures/whole_circuit_start.md). The bench saves only the encoder outputs, the slice
+outputs, three taps, the input, the clock of the middle slice and the supplies, and prints
+its own CPU time as cpu_s.
+
+What sets the cost is the circuit: 78 HBTs a slice, of which 48 are the preamp's separate
+instances that the offset budget needs, and 31 slices. The 25-minute target for a corner's
+record is not reached: each corner took 35 to 47 minutes of wall time in two chunks while
+about ten such runs shared the eight cores.
+
+pplies. Its own
 CPU time is printed as cpu_s.
 
 ## Layout of the repository
@@ -95,7 +95,7 @@ CPU time is printed as cpu_s.
 | benches/ | ngspice decks, the whole-circuit bench and the encoder benches |
 | flashadc/ | measurement code: Euclidean reordering, sine fit, SNDR, histogram, headroom |
 | sizing/ | scripts that write the gm/ID, gm/IC and latch delay tables |
-| doc/ | design review findings, design failure notes, track-mode offsets |
+| doc/ | design review findings, design failure notes, bias distribution, whole-circuit record, track-mode offsets |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 

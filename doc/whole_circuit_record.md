@@ -1,0 +1,63 @@
+# Whole-circuit record
+
+The adc bench runs the whole converter, with the encoder's RTL in the transient, on 64
+samples of a sine at fin = 9/64 fs and -0.5 dBFS. It splits the record into two chunks of 32
+samples, each its own ngspice run of 46 ns from its own operating point. The second chunk
+continues the same sine 32 samples later, which moves its phase by 9 pi. Both chunks run side
+by side, and the bench stitches their codes in sample order before the sine fit.
+
+This holds only while no state of the converter lasts longer than the warm-up before the
+first recorded sample, about 6 ns. The bias line of the first circuit held the input of the
+last 50 samples, and a chunk that continued the record 8 ns later differed from the single
+run in one of nine thermometer words. The distributed bias (doc/bias_distribution.md) has a
+time constant near 1 ns.
+
+## Stitched against continuous
+
+We ran the same bench at tt, from the schematic, twice: once in two chunks and once with the
+whole record in one ngspice run (`ADC_CHUNKS=1`). Both used the same input phase. In these
+two runs the phase was aimed with a fixed aperture of -146 ps and a lag of 40 ps, not with the
+sampling decks, which the phase does not need for this comparison.
+
+| Run | Codes equal to the other run | sndr_db | max_error_lsb | power_mw | CPU | Wall time |
+|---|---|---|---|---|---|---|
+| two chunks | 64 of 64 | 31.079 | 0.832 | 70.53 | 3,545 s | 40 min |
+| one run | 64 of 64 | 31.079 | 0.832 | 70.53 | 3,082 s | 62 min |
+
+Both ran while eight other ngspice runs shared the eight cores. `make stitch-check` repeats
+the comparison with the phase aimed as in sign-off and prints the samples that differ.
+
+## Taps at the sampling instants
+
+The taps move about 22 mV peak during the record, as the earlier runs found. In the two-chunk
+run at tt we fitted tap 16 against vin16 and its slope over 32 ns and folded what is left
+over the clock period:
+
+- It follows the input slope by 21 mV per V/ns, which is up to 3.6 mV at this input, and the
+  input itself by 4 mV/V.
+- The rest (4.4 mV rms, 23 mV peak) is a kick at the clock edges: about +6 mV in the 50 ps
+  after the rising ck1 edge and +7 then -10 mV around the falling edge, through the base
+  capacitance of the 24 tap-side preamp devices as the master and slave switch. It has
+  settled within 100 ps of each edge.
+- At the effective sampling instants, 141 ps before the rising ck1 edge, that rest is
+  2.5 mV rms and 4.8 mV peak at tap 16 (1.8 and 1.9 mV rms at taps 8 and 24).
+
+So the kick matters little at the sampling instant, while the part that follows the input
+slope is the larger error there. The bench prints both the peak movement
+(`tap_movement_mv`) and the largest movement at the sampling instants
+(`tap_movement_sampled_mv`, 8.5 mV at tt in that run, with the slope part included).
+
+## One die's mismatch
+
+`make adc-mismatch` runs the same bench at tt with the kit's mismatch sections and seed 1, so
+every device of the converter carries its own draw and both chunks carry the same die. We ran
+it once in the same way as the comparison above, with the phase aimed with the same fixed
+aperture and lag, on the schematic.
+
+| Run | sndr_db | max_error_lsb | power_mw | Fitted phase on the worst plateau | CPU |
+|---|---|---|---|---|---|
+| tt, mismatch seed 1 | 31.343 | 0.694 | 73.56 | no (41 ps off it) | 3,343 s |
+| tt, no mismatch | 31.079 | 0.832 | 70.53 | no (31 ps off it) | 3,545 s |
+
+The two records sit at different distances from the worst plateau (ideal 32.49 dB and 32.11 dB
+at their fitted phases), so the difference between them is mostly phase and not mismatch.
