@@ -23,7 +23,21 @@ which demultiplexes 1:2, corrects bubbles and converts thermometer to Gray to bi
 All figures come from the schematic with estimated wire loads; the slice is not drawn yet. The
 whole-circuit figures are from the adc bench in two chunks of 32 samples (doc/whole_circuit_record.md).
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| conversion_tt, conversion | ≤ 1.5 LSB | 0.832 | 0.846 | 0.622 | adc |
+| sndr | ≥ 28 dB | 31.08 | 31.13 | 31.44 | adc |
+| power | ≤ 80 mW | 70.5 (encoder not counted) | | | adc |
+| offset_sigma | ≤ 1.5 mV | 0.98 mV (30 samples) | | | offset |
+| hysteresis | ≤ 1.25 mV | | | 0.19 mV | hysteresis |
+| resolve_time | ≤ 0.5 ns | | 0.454 ns | | resolve |
+| hbt_vce | ≤ 1.5 V | | 1.22 V | 1.25 V | headroom |
+| hbt_vbc | ≤ 0.2 V | | 0.178 V | 0.177 V | headroom |
+
+The adc figures are from runs of the adc bench outside sign-off, in two chunks, with the input
+phase aimed with a fixed aperture of -146 ps and lag of 40 ps (doc/whole_circuit_record.md);
+the slice figures are from `signoff sim` runs of each bench at the corner shown
+(doc/bias_distribution.md).
 
 The power figure leaves out the encoder, which runs as compiled logic in the transient and
 draws nothing from vdd_d; its power comes with the encoder's flow.
@@ -63,7 +77,7 @@ SIGNOFF PASS is signed off. Rows not met yet are listed, with their figure and r
 CI (`.ci/run`) installs what it uses, builds the encoder, runs `make test` and then
 `signoff run signoff/flash_adc.toml`.
 
-CI_TIME
+The run of `.ci/run` on a clean clone with the chunked record is not recorded yet.
 
 ## CPU time
 
