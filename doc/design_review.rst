@@ -99,8 +99,8 @@ measurement code against an independent reference.
      - The SNDR row can pass on a lucky sampling phase, since the grid's phase moves with
        clock-tree delay from corner to corner.
      - blocks the specification
-     - The adc bench measures the clock edge at the middle slice and the input network's lag
-       at each corner in a short run, then sets the input phase at which an ideal quantizer
+     - The adc bench measures the clock edge at the middle slice, its aperture and the input network's lag
+       at each corner in short decks, then sets the input phase at which an ideal quantizer
        gives its lowest SNDR.
      - the adc bench prints sampling_phase_ps, ideal_sndr_db at the fitted phase and
        ideal_worst_sndr_db beside sndr_db
@@ -120,8 +120,10 @@ measurement code against an independent reference.
      - Distributed bias: the bench current is mirrored up in two steps of about seven and
        fed to a local diode and cmim for each group of eight slices and for the clock tree
        (doc/bias_distribution.md).
-     - bias bench (settle_ns, input_memory_mv, crossing_kick_mv) at every corner;
-       ``make stitch-check`` at tt (doc/whole_circuit_record.md)
+     - bias bench (settle_ns, input_memory_mv, crossing_kick_mv) by ``signoff sim`` at each
+       corner, not in CI since no row reads it; ``make stitch-check`` at tt
+       (doc/whole_circuit_record.md); input_memory_mv misses the plan's 0.1 mV and stands in
+       signoff/pending
    * - C5
      - The whole-circuit record took about 115 minutes of CPU a corner and did not finish
        inside the bench's limit in CI.
@@ -151,7 +153,8 @@ measurement code against an independent reference.
      - blocks the specification
      - Two mirror steps of about seven, settling within 30 ns at slow_cold counted with the
        gates each stage charges; the slow_cold start of C6.
-     - bias bench settle_ns at slow_cold
+     - bias bench settle_ns at slow_cold (19.0 ns, doc/bias_distribution.md); the adc bench
+       gives figures at slow_cold
    * - C9
      - (plan R13) Four chunks a corner and a fault aimed at an adc row put CI near 50 minutes
        on 8 cores.
@@ -173,7 +176,8 @@ measurement code against an independent reference.
      - The phase is aimed with the effective sampling instant, the ck1 edge plus the slice's
        aperture from a short deck, and the input lag of the input network.
      - the adc bench prints on_worst_plateau, sampling_phase_ps (signed) and the aperture
-       and lag it aimed with beside those it found
+       and lag it aimed with beside those it found; the lag agrees within 1 ps, the aperture
+       differs by 27 to 48 ps, and sndr_worst_phase stands in signoff/pending
    * - C12
      - worst_phase started its grid at exactly 0, where two samples sit on a threshold, and
        reported 31.379 dB where the worst plateau is 31.392 dB (26.417 against 26.502 dB

@@ -25,19 +25,24 @@ whole-circuit figures are from the adc bench in two chunks of 32 samples (doc/wh
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| conversion_tt, conversion | ≤ 1.5 LSB | 0.832 | 0.846 | 0.622 | adc |
-| sndr | ≥ 28 dB | 31.08 | 31.13 | 31.44 | adc |
-| power | ≤ 80 mW | 70.5 (encoder not counted) | | | adc |
+| conversion_tt, conversion | ≤ 1.5 LSB | 0.767 | 0.821 | 0.634 | adc |
+| sndr | ≥ 28 dB | 31.97 | 31.48 | 30.44 | adc |
+| power | ≤ 80 mW | 70.53 | (61.05) | (82.58) | adc |
 | offset_sigma | ≤ 1.5 mV | 0.98 mV (30 samples) | | | offset |
-| hysteresis | ≤ 1.25 mV | | | 0.19 mV | hysteresis |
+| hysteresis | ≤ 1.25 mV | 0.61 mV | 0.51 mV | 0.19 mV | hysteresis |
 | resolve_time | ≤ 0.5 ns | | 0.454 ns | | resolve |
-| hbt_vce | ≤ 1.5 V | | 1.22 V | 1.25 V | headroom |
-| hbt_vbc | ≤ 0.2 V | | 0.178 V | 0.177 V | headroom |
+| hbt_vce | ≤ 1.5 V | | | 1.253 V | headroom |
+| hbt_vbc | ≤ 0.2 V | | 0.178 V | | headroom |
+| encoder_bench | 0 failures | 0 | | | encoder_bench |
+| encoder_reset | 0 unknown outputs | 0 | | | encoder_reset |
 
-The adc figures are from runs of the adc bench outside sign-off, in two chunks, with the input
-phase aimed with a fixed aperture of -146 ps and lag of 40 ps (doc/whole_circuit_record.md);
-the slice figures are from `signoff sim` runs of each bench at the corner shown
-(doc/bias_distribution.md).
+Figures from one run of `.ci/run` (`signoff run -v signoff/flash_adc.toml`) on a clean clone.
+Power is a row at tt alone; the figures in parentheses are printed by the same bench. The
+records did not land on the worst plateau of the sampling grid: the aperture aimed with came
+out 27 to 48 ps short of the one the records show, so the sndr figures can be up to 1.6 dB
+above the worst phase (sndr_worst_phase in `signoff/pending`). The planted fault
+slave_shares_master_loads is not caught at fast_hot, where the patched slice's hysteresis deck
+does not converge; it is a listed miss in `signoff/pending` (doc/failures/fault_hysteresis_start.md).
 
 The power figure leaves out the encoder, which runs as compiled logic in the transient and
 draws nothing from vdd_d; its power comes with the encoder's flow.
@@ -77,7 +82,12 @@ SIGNOFF PASS is signed off. Rows not met yet are listed, with their figure and r
 CI (`.ci/run`) installs what it uses, builds the encoder, runs `make test` and then
 `signoff run signoff/flash_adc.toml`.
 
-The run of `.ci/run` on a clean clone with the chunked record is not recorded yet.
+One run of `.ci/run` on a clean clone, with an empty HOME, took 46 minutes on 8 cores,
+nearly all of it the whole-circuit bench, whose three corners run their two chunks each side
+by side (six ngspice runs of about 30 minutes of CPU each). That is inside CI's 120 minutes and
+near the 45 that CI should stay within, but over the 30 it aims at. The adc bench may take up
+to 80 minutes. doc/adc_tt.png is drawn by `make plot` (flashadc/plot.py) from the tt record of
+that run.
 
 ## CPU time
 
@@ -94,8 +104,8 @@ its own CPU time as cpu_s.
 
 What sets the cost is the circuit: 78 HBTs a slice, of which 48 are the preamp's separate
 instances that the offset budget needs, and 31 slices. The 25-minute target for a corner's
-record is not reached: each corner took 35 to 47 minutes of wall time in two chunks while
-about ten such runs shared the eight cores.
+record is not reached: in that run of CI the chunks took 30 to 45 minutes of wall time at each
+corner, with 3,100 to 4,400 s of CPU a corner.
 
 pplies. Its own
 CPU time is printed as cpu_s.
