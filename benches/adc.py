@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from flashadc import sinefit  # noqa: E402
+from flashadc.waves import crossings  # noqa: E402
 
 # STIMULUS
 CLOCK_PERIOD = 1e-9
@@ -290,16 +291,6 @@ def main():
 
 
 # CAPTURE MAPPING
-def crossings(time, values, level, rising=True):
-    above = values > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def any_crossings(time, values, level):
     return np.sort(np.concatenate([crossings(time, values, level, True), crossings(time, values, level, False)]))
 

@@ -3,11 +3,16 @@ import math
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from flashadc.waves import crossings  # noqa: E402
+
 CORE = ROOT / "cells" / "adc_core.spice"
 PREFIX = "instant_"
 
@@ -239,20 +244,6 @@ def header_parameters(path):
 
 
 # WAVEFORMS
-def crossings(time, values, level, rising=True):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.shape != values.shape or time.ndim != 1 or time.size < 2:
-        fail("a waveform has fewer than two points or a time axis of another length")
-    above = values > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def value_at(time, values, instant):
     if not time[0] <= instant <= time[-1]:
         fail(f"{instant * 1e9:.3f} ns lies outside the run")

@@ -104,7 +104,7 @@ def test_crossings_known_answers():
     values = np.array([0.0, 1.0, 0.5, 0.0, 1.0])
     assert instant.crossings(time, values, 0.25, rising=True) == pytest.approx([0.25, 3.25])
     assert instant.crossings(time, values, 0.25, rising=False) == pytest.approx([2.5])
-    with pytest.raises(SystemExit, match="fewer than two points"):
+    with pytest.raises(ValueError, match="fewer than two points"):
         instant.crossings([0.0], [1.0], 0.5)
 
 
