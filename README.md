@@ -84,9 +84,9 @@ CI (`.ci/run`) installs what it uses, builds the encoder, runs `make test` and t
 
 One run of `.ci/run` on a clean clone, with an empty HOME, took 46 minutes on 8 cores,
 nearly all of it the whole-circuit bench, whose three corners run their two chunks each side
-by side (six ngspice runs of about 30 minutes of CPU each). That is inside CI's 120 minutes and
-near the 45 that CI should stay within, but over the 30 it aims at. The adc bench may take up
-to 80 minutes. doc/adc_tt.png is drawn by `make plot` (flashadc/plot.py) from the tt record of
+by side (six ngspice runs of 26 to 37 minutes of CPU each). That is over the 45 minutes that
+CI must stay within and the 30 it aims at, and stands in `signoff/pending` as ci_time. The adc
+bench's limit of 80 minutes is a margin, not its budget. doc/adc_tt.png is drawn by `make plot` (flashadc/plot.py) from the tt record of
 that run.
 
 ## CPU time

@@ -62,3 +62,13 @@ bound by memory and not by the cores.
   of the pulse source's ramps.
 - The record runs as two chunks of 32 samples side by side, each 46 ns long, so that six
   processes serve the three corners.
+
+## Still over budget
+
+In one run of `.ci/run` on a clean clone the whole of CI took 46 minutes, 45 of them the adc
+bench, against the 45 minutes CI must stay within and the 30 it aims at. The chunks took 3,118
+to 4,402 s of CPU a corner, and at fast_hot the sampling decks add 338 s before the chunks
+start. Two ways to split or speed it further were weighed from the windows above and not
+taken yet: restoring trtol 7 (stopped at fast_hot) and more chunks, which add 14 ns of reset,
+warm-up and encoder latency each on a machine whose eight cores are already busy with six
+runs. Neither was timed as a whole record.
