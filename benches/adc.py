@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from flashadc import sinefit  # noqa: E402
+from flashadc.parallel import fold  # noqa: E402
 from flashadc.waves import crossings  # noqa: E402
 
 # STIMULUS
@@ -34,10 +35,11 @@ DIGITAL_SETTLE = 0.5e-9
 
 # A 1 GHz sine through 50 ohm, as a lab generator gives it, with rising ckin crossings at
 # 1.5 ns + k ns. The ngspice sine holds its start value until its delay, so ckin starts low.
-CLOCK_LINES = """vckin ckin_source 0 sin(1.45 0.1 1e9 1.25e-9 0 -90)
-vckinb ckinb_source 0 sin(1.45 -0.1 1e9 1.25e-9 0 -90)
-rckin ckin_source ckin 50
-rckinb ckinb_source ckinb 50"""
+CLOCK_FREQUENCY = 1e9
+CLOCK_LEVEL = 1.45
+CLOCK_SWING = 0.1
+CLOCK_DELAY = 1.25e-9
+CLOCK_PHASE = -90
 
 # RECORD
 # Each chunk is its own ngspice run from its own operating point, continuing the same sine.
@@ -45,20 +47,18 @@ CHUNKS = 2
 FIRST_CAPTURE = 1
 ENCODER_LATENCY = 4
 
-# SOLVER
-# Every chunk finds its operating point with the sparse solver, which converges where KLU's
-# own does not, and hands it as a starting guess to a transient with KLU, which takes half
-# the CPU (doc/failures/whole_circuit_time.md).
+# START
+# Each chunk starts from the state that a settling run reaches: every source ramps from zero to
+# its value at the start of the record in 2 ns and is held there for 40 ns, with the clock still
+# and the encoder out. The transient then runs with KLU from the circuit nodes of that state,
+# given as .ic, so that its own operating point solves only the device-internal nodes. A DC
+# operating point of the whole converter failed at some input levels at every corner
+# (doc/failures/whole_circuit_start.md, doc/failures/folded_operating_point.md).
+SETTLE_RAMP = 2e-9
+SETTLE_TIME = 40e-9
+SETTLE_STEP = 0.1e-9
 # thermal, substrate and resistor-body nodes that wrnodev writes
 INTERNAL_NODES = {"t", "s1", "dt"}
-# The slow_cold operating point of the whole converter does not converge from scratch, so
-# it starts from the same netlist solved at the typical corner.
-TYPICAL_GUESS = {"slow_cold"}
-TYPICAL_SUPPLIES = (1.8, 1.2)
-TYPICAL_TEMPERATURE = 27
-TYPICAL_SECTIONS = {"mos_ss": "mos_tt", "mos_ff": "mos_tt", "res_wcs": "res_typ", "res_bcs": "res_typ",
-                    "cap_wcs": "cap_typ", "cap_bcs": "cap_typ", "hbt_wcs": "hbt_typ", "hbt_bcs": "hbt_typ",
-                    "dio_ss": "dio_tt", "dio_ff": "dio_tt"}
 
 # The 2 ohm reference sources take 2.4% of the span, so the ladder's LSB is smaller than 12.5 mV.
 LSB = (VRT - VRB) * LADDER / (LADDER + 2 * REFERENCE_SOURCE) / 32
@@ -98,9 +98,28 @@ def stop_time(samples):
     return RESET_END + pairs * 2 * CLOCK_PERIOD
 
 
-def deck(header, netlist, vdd, vdd_d, phase_degrees, control, start="", options=""):
+def waveform(level, amplitude, frequency, delay, phase_degrees, settle):
+    """A sine source, or in a settling run a ramp to the value the sine starts from."""
+    if settle:
+        start = level + amplitude * math.sin(math.radians(phase_degrees))
+        return f"pwl(0 0 {SETTLE_RAMP} {start:.9g})"
+    return f"sin({level} {amplitude} {frequency} {delay} 0 {phase_degrees})"
+
+
+def deck(header, netlist, vdd, vdd_d, phase_degrees, control, start="", options="", settle=False):
+    """The converter on the bench. A settling run ramps every source to its value at the start of
+    the record and holds it there, keeps the reset low and leaves the encoder out."""
     taps = " ".join(f"t{k}" for k in range(1, 32))
     codes = " ".join(f"c0_{b}" for b in range(5)) + " " + " ".join(f"c1_{b}" for b in range(5))
+
+    def level(value):
+        return f"pwl(0 0 {SETTLE_RAMP} {value})" if settle else value
+
+    signal = waveform(VCM, 2 * AMPLITUDE, INPUT_FREQUENCY, 0, phase_degrees, settle)
+    clock = waveform(CLOCK_LEVEL, CLOCK_SWING, CLOCK_FREQUENCY, CLOCK_DELAY, CLOCK_PHASE, settle)
+    clock_bar = waveform(CLOCK_LEVEL, -CLOCK_SWING, CLOCK_FREQUENCY, CLOCK_DELAY, CLOCK_PHASE, settle)
+    reset = "0" if settle else f"pwl(0 0 {RESET_END} 0 {RESET_END + 30e-12} {vdd_d})"
+    encoder = "" if settle else f"xencoder clk_half rst_n {taps} {codes} vdd_d 0 encoder_cosim"
 
     return f"""adc whole circuit at {os.environ.get('SIGNOFF_CORNER', 'unknown')}
 .include {header}
@@ -112,29 +131,32 @@ def deck(header, netlist, vdd, vdd_d, phase_degrees, control, start="", options=
 {start}
 
 * SUPPLIES AND REFERENCES
-vvcc vcc 0 {vdd}
-vvdd vdd_d 0 {vdd_d}
-vvrt vrt_source 0 {VRT}
+vvcc vcc 0 {level(vdd)}
+vvdd vdd_d 0 {level(vdd_d)}
+vvrt vrt_source 0 {level(VRT)}
 rvrt vrt_source vrt {REFERENCE_SOURCE}
-vvrb vrb_source 0 {VRB}
+vvrb vrb_source 0 {level(VRB)}
 rvrb vrb_source vrb {REFERENCE_SOURCE}
-vvcm vcm_source 0 {VCM}
+vvcm vcm_source 0 {level(VCM)}
 rvcm vcm_source vcm 2
-iibias 0 ibias {BIAS_CURRENT}
+iibias 0 ibias {level(BIAS_CURRENT)}
 
 * INPUT
 * The 50 ohm source sees the 50 ohm termination, so its open-circuit swing is twice the pin's.
-vsig sig 0 sin({VCM} {2 * AMPLITUDE} {INPUT_FREQUENCY} 0 0 {phase_degrees})
+vsig sig 0 {signal}
 rsig sig vin 50
 
 * CLOCK AND RESET
-{CLOCK_LINES}
-vrst reset_source 0 pwl(0 0 {RESET_END} 0 {RESET_END + 30e-12} {vdd_d})
+vckin ckin_source 0 {clock}
+vckinb ckinb_source 0 {clock_bar}
+rckin ckin_source ckin 50
+rckinb ckinb_source ckinb 50
+vrst reset_source 0 {reset}
 rrst reset_source rst_n 100
 
 * CONVERTER
 xcore vin vcm vrt vrb ckin ckinb ibias rst_n vcc vdd_d 0 {taps} clk_half adc_core
-xencoder clk_half rst_n {taps} {codes} vdd_d 0 encoder_cosim
+{encoder}
 * encoder input pins and wiring
 {chr(10).join(f"ct{k} t{k} 0 20f" for k in range(1, 32))}
 
@@ -158,23 +180,6 @@ def run_ngspice(deck_text, name):
         raise SystemExit(f"adc: ngspice failed in {name}, see {Path(name + '.log').resolve()}")
 
 
-def typical_header(header, name):
-    lines = []
-    changed = 0
-    for line in Path(header).read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0].lower() == ".lib" and words[2] in TYPICAL_SECTIONS:
-            line = f"{words[0]} {words[1]} {TYPICAL_SECTIONS[words[2]]}"
-            changed += 1
-        elif words and words[0].lower() == ".temp":
-            line = f".temp {TYPICAL_TEMPERATURE}"
-        lines.append(line)
-    if changed == 0:
-        raise SystemExit(f"adc: {header} names no corner section to swap for a typical guess")
-    Path(name).write_text("\n".join(lines) + "\n")
-    return str(Path(name).resolve())
-
-
 def mismatch_header(header, seed, name):
     lines = []
     changed = 0
@@ -195,10 +200,10 @@ def mismatch_header(header, seed, name):
     return str(Path(name).resolve())
 
 
-def nodeset(ic_file, name):
-    """The node voltages of an operating point as a starting guess, without device-internal nodes.
+def circuit_values(ic_file, name, card):
+    """The node voltages of an operating point, without device-internal nodes, as .nodeset or .ic.
 
-    ngspice clears the matrix row of every nodeset node against every other node in each
+    ngspice clears the matrix row of every such node against every other node in each
     iteration it clamps, so the 5,000 thermal, substrate and resistor-body nodes of the
     converter made one iteration take seconds. Those nodes follow the circuit nodes anyway."""
     text = Path(ic_file).read_text()
@@ -209,25 +214,30 @@ def nodeset(ic_file, name):
         node = line[len(".ic "):].split("=")[0].strip()
         if node.rstrip(")").rsplit(".", 1)[-1] in INTERNAL_NODES:
             continue
-        lines.append(line.replace(".ic ", ".nodeset ", 1))
+        lines.append(line.replace(".ic ", f"{card} ", 1))
     if len(lines) < 100:
-        raise SystemExit(f"adc: {ic_file} holds {len(lines)} node voltages, too few for a starting guess")
+        raise SystemExit(f"adc: {ic_file} holds {len(lines)} node voltages, too few for a starting point")
     Path(name).write_text("\n".join(lines) + "\n")
     return f".include {Path(name).resolve()}"
 
 
-def run_chunk(index, header, netlist, vdd, vdd_d, phase_degrees, stop, saves, corner):
-    tag = f"chunk{index}"
-    guess = ""
-    if corner in TYPICAL_GUESS:
-        typical = typical_header(header, f"{tag}_typical_header.spice")
-        control = f"op\nwrnodev {tag}_typical.ic"
-        run_ngspice(deck(typical, netlist, *TYPICAL_SUPPLIES, phase_degrees, control), f"{tag}_typical")
-        guess = nodeset(f"{tag}_typical.ic", f"{tag}_typical_nodeset.spice")
+def folded_netlist(netlist, name):
+    """The netlist with the slice's parallel copies folded into one instance each, which cuts the
+    converter from about 27,000 equations to 9,000 and each iteration's CPU by more than half
+    (doc/failures/whole_circuit_time.md). Only a run without mismatch may use it."""
+    text, removed = fold(Path(netlist).read_text())
+    if removed == 0:
+        raise SystemExit(f"adc: {netlist} has no parallel copies to fold")
+    Path(name).write_text(text)
+    print(f"folded_instances = {removed}")
+    return str(Path(name).resolve())
 
-    control = f"op\nwrnodev {tag}_op.ic"
-    run_ngspice(deck(header, netlist, vdd, vdd_d, phase_degrees, control, start=guess), f"{tag}_op")
-    start = nodeset(f"{tag}_op.ic", f"{tag}_nodeset.spice")
+
+def run_chunk(index, header, netlist, vdd, vdd_d, phase_degrees, stop, saves):
+    tag = f"chunk{index}"
+    control = f"tran {SETTLE_STEP} {SETTLE_TIME} uic\nwrnodev {tag}_settle.ic"
+    run_ngspice(deck(header, netlist, vdd, vdd_d, phase_degrees, control, settle=True), f"{tag}_settle")
+    start = circuit_values(f"{tag}_settle.ic", f"{tag}_start.spice", ".ic")
 
     control = (f"save {' '.join(saves)}\ntran {MAX_STEP} {stop}\nrusage all\n"
                f"wrdata {tag}.dat {' '.join(saves)}")
@@ -240,7 +250,6 @@ def main():
     netlist = str(Path(environment_value("SIGNOFF_NETLIST")).resolve())
     vdd = float(environment_value("SIGNOFF_VDD"))
     vdd_d = float(environment_value("SIGNOFF_VDD_D"))
-    corner = os.environ.get("SIGNOFF_CORNER", "")
     # ADC_CHUNKS=1 runs the record in one piece, to check the stitched record against it, and
     # ADC_MISMATCH_SEED draws one die's mismatch; neither is set in sign-off.
     chunks = int(os.environ.get("ADC_CHUNKS", CHUNKS))
@@ -249,6 +258,9 @@ def main():
     seed = os.environ.get("ADC_MISMATCH_SEED")
     if seed is not None:
         header = mismatch_header(header, int(seed), "mismatch_header.spice")
+    else:
+        # the kit draws mismatch once an instance, so a mismatch run keeps every copy
+        netlist = folded_netlist(netlist, "folded_cells.spice")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # ENCODER BUILD
@@ -281,7 +293,7 @@ def main():
         for index in range(chunks):
             chunk_phase = phase + omega * index * samples * CLOCK_PERIOD
             degrees = math.degrees(chunk_phase % (2 * math.pi))
-            jobs.append(pool.submit(run_chunk, index, header, netlist, vdd, vdd_d, degrees, stop, saves, corner))
+            jobs.append(pool.submit(run_chunk, index, header, netlist, vdd, vdd_d, degrees, stop, saves))
         for job in jobs:
             job.result()
 

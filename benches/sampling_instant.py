@@ -1,9 +1,10 @@
 import json
 import math
+import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -175,19 +176,20 @@ def run_ngspice(text, name, folder):
     deck = folder / f"{PREFIX}{name}.sp"
     log = folder / f"{PREFIX}{name}.log"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # Each run's own CPU, since the ramp runs beside the probes.
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     with open(folder / f"{PREFIX}cpu.log", "a") as ledger:
         ledger.write(f"{name} {cpu:.2f}\n")
     # A failed stepping method is followed by the next one, so only ngspice's final verdicts count.
     output = log.read_text(errors="replace")
     problems = [line for line in output.splitlines()
                 if re.search(r"\berror\b|aborted|could not be simulated|timestep too small", line, re.IGNORECASE)]
-    if done.returncode != 0 or problems:
-        shown = problems[0].strip() if problems else f"exit status {done.returncode}"
+    if child.returncode != 0 or problems:
+        shown = problems[0].strip() if problems else f"exit status {child.returncode}"
         fail(f"ngspice failed in {deck} ({shown}), see {log}")
     return cpu
 
@@ -842,7 +844,10 @@ def measure(header, netlist, vdd, vdd_d, folder):
     (folder / f"{PREFIX}cpu.log").write_text("")
 
     nodeset, guess, cpu = starting_guess(header, netlist, core, folder)
-    found, edges, reference, runs, probe_cpu = find_instants(header, netlist, core, vdd_d, folder, nodeset)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        lag_job = pool.submit(measure_lag, header, netlist, core, vdd_d, folder, guess)
+        found, edges, reference, runs, probe_cpu = find_instants(header, netlist, core, vdd_d, folder, nodeset)
+        lag, lag_cpu = lag_job.result()
     apertures = {}
     shifts = []
     slopes = []
@@ -852,7 +857,6 @@ def measure(header, netlist, vdd, vdd_d, folder):
         apertures[label] = crossing + delay - reference
         shifts += [new.edge - reference, old.edge - reference]
         slopes += [abs(new.slope), abs(old.slope)]
-    lag, lag_cpu = measure_lag(header, netlist, core, vdd_d, folder, guess)
 
     result = {
         "edges_s": [float(edge) for edge in edges],

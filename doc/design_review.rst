@@ -128,17 +128,22 @@ measurement code against an independent reference.
      - The whole-circuit record took about 115 minutes of CPU a corner and did not finish
        inside the bench's limit in CI.
      - costs CI time
-     - Sparse operating point, KLU transient started from the circuit nodes of that point
-       (a guess with every device-internal node cost seconds an iteration), a sine clock, and
-       the record in two chunks of 32 samples run side by side
+     - KLU transient started from the circuit nodes of its starting state (a guess with
+       every device-internal node cost seconds an iteration), a sine clock, the record in two
+       chunks of 32 samples run side by side, and the slice's parallel copies folded into one
+       instance each outside mismatch runs, 9,022 equations in place of 27,436
        (doc/failures/whole_circuit_time.md).
-     - the adc bench prints cpu_s; CI time is recorded in the README
+     - the adc bench prints cpu_s and folded_instances; stitched and continuous records and
+       folded and drawn records compared at tt; CI time is recorded in the README
    * - C6
-     - The whole-circuit operating point does not converge at slow_cold from scratch.
+     - The whole-circuit operating point does not converge at slow_cold from scratch, and at
+       fast_hot it converges at some input levels and not at others.
      - blocks the specification
-     - The adc bench solves the typical corner first and starts the slow_cold operating
-       point from its circuit nodes (doc/failures/whole_circuit_start.md).
-     - sndr and conversion figures at slow_cold in the adc bench
+     - No operating point of the whole converter: each chunk starts from a 40 ns settling run
+       with every source ramped to its starting value, whose circuit nodes hold the
+       transient's own operating point as .ic (doc/failures/whole_circuit_start.md,
+       doc/failures/folded_operating_point.md).
+     - sndr and conversion figures at every corner in the adc bench
    * - C7
      - (plan R11) A bound on the dip of vbn at each clock crossing needs about 235 pF and
        26 mA of diode current, which breaks the power row.

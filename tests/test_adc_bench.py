@@ -169,41 +169,55 @@ def test_power_window_without_points_fails():
         adc.average_power(power_waves(-1e-3, 0), 20e-9, 30e-9)
 
 
-# STARTING GUESS
-def test_typical_header_swaps_every_corner_section(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerHBT.lib hbt_wcs\n"
-                      ".lib /kit/cornerRES.lib res_wcs\n.temp -20\n.param vdd=1.71\n")
-    text = Path(adc.typical_header(header, tmp_path / "typical.spice")).read_text()
-    assert "mos_tt" in text and "hbt_typ" in text and "res_typ" in text
-    assert "mos_ss" not in text and "wcs" not in text
-    # the guess is the typical corner's operating point, so its temperature is typical too
-    assert ".temp 27" in text and ".temp -20" not in text
+# SETTLING RUN
+def source_line(text, name):
+    return next(line for line in text.splitlines() if line.startswith(name + " "))
 
 
-def test_typical_header_without_corner_sections_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".lib /kit/cornerMOSlv.lib nokit_section\n")
-    with pytest.raises(SystemExit, match="no corner section"):
-        adc.typical_header(header, tmp_path / "typical.spice")
+def test_the_settling_run_ramps_each_source_to_its_starting_value():
+    text = adc.deck("h.spice", "n.spice", 1.71, 1.08, 30.0, "tran 0.1n 40n uic", settle=True)
+    assert source_line(text, "vvcc").endswith("pwl(0 0 2e-09 1.71)")
+    assert source_line(text, "vvdd").endswith("pwl(0 0 2e-09 1.08)")
+    assert source_line(text, "iibias").endswith("pwl(0 0 2e-09 5e-05)")
+    # the sine at 30 degrees starts half its amplitude above its level
+    start = float(source_line(text, "vsig").split()[-1].rstrip(")"))
+    assert start == pytest.approx(adc.VCM + adc.AMPLITUDE, rel=1e-8)
+    # the clock starts low, ckin 0.1 V below its level and ckinb as far above
+    assert source_line(text, "vckin").endswith("pwl(0 0 2e-09 1.35)")
+    assert source_line(text, "vckinb").endswith("pwl(0 0 2e-09 1.55)")
+    assert source_line(text, "vrst").split()[-1] == "0"
+    assert "xencoder" not in text
 
 
-def test_nodeset_rewrites_initial_conditions_of_circuit_nodes(tmp_path):
+def test_the_record_keeps_its_sines_reset_and_encoder():
+    text = adc.deck("h.spice", "n.spice", 1.8, 1.2, -30.0, "tran 20p 46n")
+    assert source_line(text, "vvcc").split()[-1] == "1.8"
+    assert source_line(text, "vsig").endswith(f"sin({adc.VCM} {2 * adc.AMPLITUDE} {adc.INPUT_FREQUENCY} 0 0 -30.0)")
+    assert source_line(text, "vckin").endswith("sin(1.45 0.1 1000000000.0 1.25e-09 0 -90)")
+    assert source_line(text, "vckinb").endswith("sin(1.45 -0.1 1000000000.0 1.25e-09 0 -90)")
+    assert "pwl(0 0 4e-09 0 4.03e-09 1.2)" in source_line(text, "vrst")
+    assert "xencoder clk_half rst_n" in text
+
+
+
+@pytest.mark.parametrize("card", [".nodeset", ".ic"])
+def test_circuit_values_keep_the_circuit_nodes_under_the_card_asked_for(tmp_path, card):
     source = tmp_path / "op.ic"
     internal = ".ic v(xcore.xs1.xqa1.t) = 0.09\n.ic v(xcore.xs1.xqa1.s1) = 1e-9\n.ic v(xcore.xs1.xrseg.dt) = 0\n"
     source.write_text("* header\n" + internal + "".join(f".ic v(xcore.xs{k}.pe) = {k * 0.01}\n" for k in range(150)))
-    line = adc.nodeset(source, tmp_path / "guess.spice")
+    line = adc.circuit_values(source, tmp_path / "guess.spice", card)
     text = (tmp_path / "guess.spice").read_text().splitlines()
     assert line.startswith(".include ")
-    assert text[0] == ".nodeset v(xcore.xs0.pe) = 0.0" and len(text) == 150
+    assert text[0] == f"{card} v(xcore.xs0.pe) = 0.0" and len(text) == 150
+    assert text[-1] == f"{card} v(xcore.xs149.pe) = 1.49"
     assert not any(".t)" in row or ".s1)" in row or ".dt)" in row for row in text)
 
 
-def test_a_nodeset_from_a_stub_file_fails(tmp_path):
+def test_circuit_values_from_a_stub_file_fail(tmp_path):
     source = tmp_path / "op.ic"
     source.write_text("* Intermediate Transient Solution\n.ic v(vcc) = 1.8\n")
     with pytest.raises(SystemExit, match="too few"):
-        adc.nodeset(source, tmp_path / "guess.spice")
+        adc.circuit_values(source, tmp_path / "guess.spice", ".ic")
 
 
 def test_mismatch_header_draws_from_the_mismatch_sections_with_its_seed(tmp_path):

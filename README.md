@@ -18,7 +18,10 @@ which demultiplexes 1:2, corrects bubbles and converts thermometer to Gray to bi
                       t31        t30        t1
                       └──────────┴──┬───────┘
  ckin/ckinb ─[clock_tree]─► ck/ckb to the slices, ckd ─[divider]─ clk_half ─► encoder ─► code0, code1
- ibias ─[bias]── vbn0..vbn3 to the four ## Results
+ ibias ─[bias]── vbn0..vbn3 to the four slice groups, vbn_clock to the clock tree
+```
+
+## Results
 
 All figures come from the schematic with estimated wire loads; the slice is not drawn yet. The
 whole-circuit figures are from the adc bench in two chunks of 32 samples (doc/whole_circuit_record.md).

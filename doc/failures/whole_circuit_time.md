@@ -51,9 +51,9 @@ bound by memory and not by the cores.
 
 ## Fix
 
-- Every chunk of the record finds its operating point with the sparse solver, writes it with
-  `wrnodev`, and starts the KLU transient from the circuit nodes alone (the bench drops the
-  nodes whose last name is t, s1 or dt).
+- The KLU transient starts from the circuit nodes alone (the bench drops the nodes whose last
+  name is t, s1 or dt). They came from a sparse operating point at first, and now come from a
+  settling run (doc/failures/whole_circuit_start.md).
 - trtol stays at 1, the value ngspice sets once an XSPICE device is present. Restoring 7 cut
   the iterations by 40% at tt but stopped the run at fast_hot, and a setting that serves one
   corner only is not used.
@@ -63,12 +63,27 @@ bound by memory and not by the cores.
 - The record runs as two chunks of 32 samples side by side, each 46 ns long, so that six
   processes serve the three corners.
 
-## Still over budget
+## Parallel copies folded
 
-In one run of `.ci/run` on a clean clone the whole of CI took 46 minutes, 45 of them the adc
-bench, against the 45 minutes CI must stay within and the 30 it aims at. The chunks took 3,118
-to 4,402 s of CPU a corner, and at fast_hot the sampling decks add 338 s before the chunks
-start. Two ways to split or speed it further were weighed from the windows above and not
-taken yet: restoring trtol 7 (stopped at fast_hot) and more chunks, which add 14 ns of reset,
-warm-up and encoder latency each on a machine whose eight cores are already busy with six
-runs. Neither was timed as a whole record.
+The two chunks still took 30 to 45 minutes of wall time a corner, and CI 46 minutes in all,
+over the 45 it must stay within. Most of the equations were the slice's parallel copies: the
+preamp's 24 + 24 npn13G2 instances, the track pair's 8 + 8 and the cross-coupled pair's 4 + 4
+sit on the same four nodes each, and every instance brings its own internal, thermal and
+substrate nodes. They are drawn apart because the kit draws one area mismatch per instance.
+Without mismatch they carry the same currents, so the adc bench folds each group into one
+instance with m set to its count (flashadc/parallel.py), 66 instances in the slice
+subcircuit, and keeps them apart in a mismatch run.
+
+- 24 separate devices and one with m = 24 gave the same collector waveform within 0.1 uV in
+  a transient with self-heating, at 8 uA and at 1 mA a device.
+- The converter drops from 27,436 to 9,022 equations. A 7 ns window at tt, two runs side by
+  side, took 6,206 iterations and 93 s folded against 6,306 iterations and 224 s as drawn
+  (15 against 35 ms an iteration). The edges of the clock, clk_half and the slice outputs
+  agreed within 0.2 ps after the first decisions from the operating point.
+- A whole record at tt, both run by `signoff sim` on the same machine at once: 64 of 64 codes
+  equal, sample instants within 0.04 ps, sndr 31.966 dB, max error 0.767 LSB and 70.532 mW
+  both, 1,580 s of CPU folded against 3,730 s as drawn, 14 against 33 minutes of wall time.
+
+The folded converter's operating point failed where the drawn one converged
+(doc/failures/folded_operating_point.md), and each chunk now starts from a settling run
+instead (doc/failures/whole_circuit_start.md).
