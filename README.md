@@ -94,24 +94,24 @@ that run.
 
 ## CPU time
 
-The whole converter has 27,321 equations, about 2,400 npn13G2 instances with their thermal
-nodes and about 700 PSP MOS devices, and their evaluation is most of each Newton iteration:
-about 21 ms at tt with KLU when the machine is otherwise idle, and twice that when six or more
-such runs share it. A record needs about 860 iterations per simulated ns. Each chunk of the
-record finds its operating point with the sparse solver and runs its transient with KLU,
-started from the circuit nodes of that point (doc/failures/whole_circuit_time.md). At
-slow_cold it first solves the typical corner for a starting guess
-(doc/failures/whole_circuit_start.md). The bench saves only the encoder outputs, the slice
-outputs, three taps, the input, the clock of the middle slice and the supplies, and prints
-its own CPU time as cpu_s.
+The whole converter as drawn has 27,436 equations, most of them the internal, thermal and
+substrate nodes of about 2,400 npn13G2 instances. Outside mismatch runs the adc bench folds
+each group of parallel copies in the slice (the preamp's 24 + 24, the track pair's 8 + 8 and
+the cross-coupled pair's 4 + 4) into one instance with m set to its count, which leaves 9,022
+equations and the same circuit: at tt the folded and the drawn records gave the same 64 codes
+with 1,580 against 3,730 s of CPU (doc/failures/whole_circuit_time.md). A mismatch run keeps
+every copy, since the kit draws one mismatch per instance.
 
-What sets the cost is the circuit: 78 HBTs a slice, of which 48 are the preamp's separate
-instances that the offset budget needs, and 31 slices. The 25-minute target for a corner's
-record is not reached: in that run of CI the chunks took 30 to 45 minutes of wall time at each
-corner, with 3,100 to 4,400 s of CPU a corner.
+Each chunk of the record starts from a 40 ns settling run with every source ramped to its
+starting value and held, whose circuit nodes start the KLU transient as `.ic`
+(doc/failures/whole_circuit_start.md). A record needs about 860 Newton iterations per
+simulated ns, about 15 ms each folded when a few runs share the machine. The bench saves only
+the encoder outputs, the slice outputs, three taps, the input, the clock of the middle slice
+and the supplies, and prints its own CPU time as cpu_s.
 
-pplies. Its own
-CPU time is printed as cpu_s.
+Run by `signoff sim` at all three corners at once, with a fourth run on the machine, the
+bench took 14, 12 and 18 minutes of wall time and 1,641, 1,312 and 1,890 s of CPU at tt,
+slow_cold and fast_hot (schematic).
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 The adc bench runs the whole converter, with the encoder's RTL in the transient, on 64
 samples of a sine at fin = 9/64 fs and -0.5 dBFS. It splits the record into two chunks of 32
-samples, each its own ngspice run of 46 ns from its own operating point. The second chunk
+samples, each its own ngspice run of 46 ns from its own settling run. The second chunk
 continues the same sine 32 samples later, which moves its phase by 9 pi. Both chunks run side
 by side, and the bench stitches their codes in sample order before the sine fit.
 
@@ -13,6 +13,22 @@ run in one of nine thermometer words. The distributed bias (doc/bias_distributio
 time constant near 1 ns.
 
 ## Stitched against continuous
+
+The bench as it runs in sign-off, with the slice's parallel copies folded and each chunk
+started from a settling run, at tt on the schematic, as `make stitch-check` runs it: the two
+chunks came from `signoff sim ... adc --corner tt`, the single run from the same with
+`ADC_CHUNKS=1`, both with the phase aimed by the sampling decks.
+
+| Run | Codes equal to the other run | sndr_db | max_error_lsb | power_mw | CPU | Wall time |
+|---|---|---|---|---|---|---|
+| two chunks | 64 of 64 | 31.966 | 0.767 | 70.532 | 1,641 s | 14 min |
+| one run | 64 of 64 | 31.966 | 0.767 | 70.531 | 1,335 s | 22 min |
+
+Both ran while the slow_cold and fast_hot records shared the machine. The same two-chunk
+record also gave the same 64 codes as the earlier bench on the netlist as drawn, started from
+operating points (doc/failures/whole_circuit_time.md).
+
+### Before the fold
 
 We ran the same bench at tt, from the schematic, twice: once in two chunks and once with the
 whole record in one ngspice run (`ADC_CHUNKS=1`). Both used the same input phase. In these
