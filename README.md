@@ -85,12 +85,11 @@ SIGNOFF PASS is signed off. Rows not met yet are listed, with their figure and r
 CI (`.ci/run`) installs what it uses, builds the encoder, runs `make test` and then
 `signoff run signoff/flash_adc.toml`.
 
-One run of `.ci/run` on a clean clone, with an empty HOME, took 46 minutes on 8 cores,
-nearly all of it the whole-circuit bench, whose three corners run their two chunks each side
-by side (six ngspice runs of 26 to 37 minutes of CPU each). That is over the 45 minutes that
-CI must stay within and the 30 it aims at, and stands in `signoff/pending` as ci_time. The adc
-bench's limit of 80 minutes is a margin, not its budget. doc/adc_tt.png is drawn by `make plot` (flashadc/plot.py) from the tt record of
-that run.
+One run of `.ci/run` on a clean clone, with an empty HOME, took 22 minutes on 8 cores,
+against the 45 minutes CI must stay within and the 30 it aims at. Most of it is the
+whole-circuit bench, whose three corners run their two chunks each side by side: 16, 14 and
+20 minutes of wall time at tt, slow_cold and fast_hot. doc/adc_tt.png is drawn by `make plot`
+(flashadc/plot.py) from a tt record of the same codes.
 
 ## CPU time
 

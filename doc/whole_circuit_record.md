@@ -67,7 +67,7 @@ slope is the larger error there. The bench prints both the peak movement
 
 `make adc-mismatch` runs the same bench at tt with the kit's mismatch sections and seed 1, so
 every device of the converter carries its own draw and both chunks carry the same die. We ran
-it once in the same way as the comparison above, with the phase aimed with the same fixed
+it once in the same way as the comparison before the fold, with the phase aimed with the same fixed
 aperture and lag, on the schematic.
 
 | Run | sndr_db | max_error_lsb | power_mw | Fitted phase on the worst plateau | CPU |

@@ -87,3 +87,13 @@ subcircuit, and keeps them apart in a mismatch run.
 The folded converter's operating point failed where the drawn one converged
 (doc/failures/folded_operating_point.md), and each chunk now starts from a settling run
 instead (doc/failures/whole_circuit_start.md).
+
+## In CI
+
+Timed per corner by `signoff sim` with the fold and the settling start, the bench took 12 to
+18 minutes, so CI was estimated at about 25 minutes before it was run. One run of `.ci/run`
+on a clean clone, with an empty HOME, then took 22 minutes on 8 cores. The adc bench took 16,
+14 and 20 minutes of wall time and 1,641, 1,355 and 1,897 s of CPU at tt, slow_cold and
+fast_hot, with the same sndr, max error and power as the run before the fold to the last
+printed digit (schematic). The sampling decks now run their input ramp beside the aperture
+probes, and take about 1 minute at tt and 3.5 minutes at fast_hot.
