@@ -163,7 +163,7 @@ changed, on the schematic. At 24 units the run stopped with a time step too smal
 so edge 35 was not read. At slow_cold 24 units give 0.14 mV and settle in 22 ns. We kept twelve
 units, since the plan's power table leaves about 3 mW. The memory falls by about 0.45 a
 period, so it takes about seven periods to fall below 0.1 mV at fast_hot. Each chunk of the
-whole-circuit record starts from its own operating point, and its first recorded sample comes
+whole-circuit record starts from its own settling run, and its first recorded sample comes
 four periods after the clock starts; at tt the stitched record equals the continuous one
 (doc/whole_circuit_record.md). The plan's 0.1 mV after three periods stays open in
 signoff/pending.
