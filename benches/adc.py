@@ -42,7 +42,7 @@ CLOCK_DELAY = 1.25e-9
 CLOCK_PHASE = -90
 
 # RECORD
-# Each chunk is its own ngspice run from its own operating point, continuing the same sine.
+# Each chunk is its own ngspice run from its own settling run, continuing the same sine.
 CHUNKS = 2
 FIRST_CAPTURE = 1
 ENCODER_LATENCY = 4
@@ -200,8 +200,8 @@ def mismatch_header(header, seed, name):
     return str(Path(name).resolve())
 
 
-def circuit_values(ic_file, name, card):
-    """The node voltages of an operating point, without device-internal nodes, as .nodeset or .ic.
+def circuit_values(ic_file, name):
+    """The node voltages of a settled state as .ic, without device-internal nodes.
 
     ngspice clears the matrix row of every such node against every other node in each
     iteration it clamps, so the 5,000 thermal, substrate and resistor-body nodes of the
@@ -214,7 +214,7 @@ def circuit_values(ic_file, name, card):
         node = line[len(".ic "):].split("=")[0].strip()
         if node.rstrip(")").rsplit(".", 1)[-1] in INTERNAL_NODES:
             continue
-        lines.append(line.replace(".ic ", f"{card} ", 1))
+        lines.append(line)
     if len(lines) < 100:
         raise SystemExit(f"adc: {ic_file} holds {len(lines)} node voltages, too few for a starting point")
     Path(name).write_text("\n".join(lines) + "\n")
@@ -237,7 +237,7 @@ def run_chunk(index, header, netlist, vdd, vdd_d, phase_degrees, stop, saves):
     tag = f"chunk{index}"
     control = f"tran {SETTLE_STEP} {SETTLE_TIME} uic\nwrnodev {tag}_settle.ic"
     run_ngspice(deck(header, netlist, vdd, vdd_d, phase_degrees, control, settle=True), f"{tag}_settle")
-    start = circuit_values(f"{tag}_settle.ic", f"{tag}_start.spice", ".ic")
+    start = circuit_values(f"{tag}_settle.ic", f"{tag}_start.spice")
 
     control = (f"save {' '.join(saves)}\ntran {MAX_STEP} {stop}\nrusage all\n"
                f"wrdata {tag}.dat {' '.join(saves)}")

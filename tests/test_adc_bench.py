@@ -200,16 +200,15 @@ def test_the_record_keeps_its_sines_reset_and_encoder():
 
 
 
-@pytest.mark.parametrize("card", [".nodeset", ".ic"])
-def test_circuit_values_keep_the_circuit_nodes_under_the_card_asked_for(tmp_path, card):
+def test_circuit_values_keep_the_circuit_nodes(tmp_path):
     source = tmp_path / "op.ic"
     internal = ".ic v(xcore.xs1.xqa1.t) = 0.09\n.ic v(xcore.xs1.xqa1.s1) = 1e-9\n.ic v(xcore.xs1.xrseg.dt) = 0\n"
     source.write_text("* header\n" + internal + "".join(f".ic v(xcore.xs{k}.pe) = {k * 0.01}\n" for k in range(150)))
-    line = adc.circuit_values(source, tmp_path / "guess.spice", card)
+    line = adc.circuit_values(source, tmp_path / "guess.spice")
     text = (tmp_path / "guess.spice").read_text().splitlines()
     assert line.startswith(".include ")
-    assert text[0] == f"{card} v(xcore.xs0.pe) = 0.0" and len(text) == 150
-    assert text[-1] == f"{card} v(xcore.xs149.pe) = 1.49"
+    assert text[0] == ".ic v(xcore.xs0.pe) = 0.0" and len(text) == 150
+    assert text[-1] == ".ic v(xcore.xs149.pe) = 1.49"
     assert not any(".t)" in row or ".s1)" in row or ".dt)" in row for row in text)
 
 
@@ -217,7 +216,7 @@ def test_circuit_values_from_a_stub_file_fail(tmp_path):
     source = tmp_path / "op.ic"
     source.write_text("* Intermediate Transient Solution\n.ic v(vcc) = 1.8\n")
     with pytest.raises(SystemExit, match="too few"):
-        adc.circuit_values(source, tmp_path / "guess.spice", ".ic")
+        adc.circuit_values(source, tmp_path / "guess.spice")
 
 
 def test_mismatch_header_draws_from_the_mismatch_sections_with_its_seed(tmp_path):
