@@ -44,7 +44,7 @@ stitch-check: build/encoder.vvp
 
 # One die's mismatch in the whole converter at tt, seed 1 (doc/whole_circuit_record.md).
 adc-mismatch: build/encoder.vvp
-	ADC_MISMATCH_SEED=1 signoff sim $(CONFIG) adc --corner tt --out build/adc_mismatch
+	signoff sim $(CONFIG) adc_mismatch --corner tt --out build/adc_mismatch
 
 # Redraws the committed plot from the last typical run.
 # CODES names another run's record, for example build/signoff/flash_adc/spec/adc/tt/codes.json after make signoff.
