@@ -65,15 +65,23 @@ slope is the larger error there. The bench prints both the peak movement
 
 ## One die's mismatch
 
-`make adc-mismatch` runs the same bench at tt with the kit's mismatch sections and seed 1, so
-every device of the converter carries its own draw and both chunks carry the same die. We ran
-it once in the same way as the comparison before the fold, with the phase aimed with the same fixed
-aperture and lag, on the schematic.
+`make adc-mismatch` runs the adc_mismatch bench, the same bench at tt with the kit's mismatch
+sections and seed 1, so every device of the converter carries its own draw and both chunks
+carry the same die. It keeps every parallel copy of the slice, since the kit draws one
+mismatch per instance, and so takes about twice the CPU of the folded record; it has its own
+60-minute limit and CI does not run it. We ran the target once as committed, on the schematic,
+with the phase aimed by the sampling decks as in sign-off.
 
-| Run | sndr_db | max_error_lsb | power_mw | Fitted phase on the worst plateau | CPU |
-|---|---|---|---|---|---|
-| tt, mismatch seed 1 | 31.343 | 0.694 | 73.56 | no (41 ps off it) | 3,343 s |
-| tt, no mismatch | 31.079 | 0.832 | 70.53 | no (31 ps off it) | 3,545 s |
+| Run | sndr_db | max_error_lsb | power_mw | Fitted phase on the worst plateau | CPU | Wall time |
+|---|---|---|---|---|---|---|
+| tt, mismatch seed 1 | 32.559 | 0.710 | 73.56 | no (ideal 32.49 dB there) | 3,888 s | 37 min |
+| tt, no mismatch (sign-off run) | 31.966 | 0.767 | 70.53 | no (ideal 32.49 dB there) | 1,641 s | 16 min |
 
-The two records sit at different distances from the worst plateau (ideal 32.49 dB and 32.11 dB
-at their fitted phases), so the difference between them is mostly phase and not mismatch.
+Both records sit on the same plateau of the sampling grid, so the 0.6 dB between them is this
+die's mismatch, which here happens to take some error off the ideal quantizer's. One die says
+nothing of the spread; the model carries the statistics.
+
+An earlier run of the same comparison, before the fold and with the phase aimed with a fixed
+aperture of -146 ps and a lag of 40 ps, gave 31.343 dB, 0.694 LSB and 73.56 mW with mismatch
+against 31.079 dB, 0.832 LSB and 70.53 mW without, at fitted phases 41 and 31 ps off the worst
+plateau.
