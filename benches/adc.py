@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from flashadc import sinefit  # noqa: E402
+from flashadc.headroom import logical_lines  # noqa: E402
 from flashadc.parallel import fold  # noqa: E402
 from flashadc.waves import crossings  # noqa: E402
 
@@ -225,7 +226,7 @@ def folded_netlist(netlist, name):
     """The netlist with the slice's parallel copies folded into one instance each, which cuts the
     converter from about 27,000 equations to 9,000 and each iteration's CPU by more than half
     (doc/failures/whole_circuit_time.md). Only a run without mismatch may use it."""
-    text, removed = fold(Path(netlist).read_text())
+    text, removed = fold(logical_lines(netlist))
     if removed == 0:
         raise SystemExit(f"adc: {netlist} has no parallel copies to fold")
     Path(name).write_text(text)
