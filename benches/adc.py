@@ -99,11 +99,14 @@ def stop_time(samples):
     return RESET_END + pairs * 2 * CLOCK_PERIOD
 
 
+def ramp(value):
+    return f"pwl(0 0 {SETTLE_RAMP} {value})"
+
+
 def waveform(level, amplitude, frequency, delay, phase_degrees, settle):
     """A sine source, or in a settling run a ramp to the value the sine starts from."""
     if settle:
-        start = level + amplitude * math.sin(math.radians(phase_degrees))
-        return f"pwl(0 0 {SETTLE_RAMP} {start:.9g})"
+        return ramp(f"{level + amplitude * math.sin(math.radians(phase_degrees)):.9g}")
     return f"sin({level} {amplitude} {frequency} {delay} 0 {phase_degrees})"
 
 
@@ -114,7 +117,7 @@ def deck(header, netlist, vdd, vdd_d, phase_degrees, control, start="", options=
     codes = " ".join(f"c0_{b}" for b in range(5)) + " " + " ".join(f"c1_{b}" for b in range(5))
 
     def level(value):
-        return f"pwl(0 0 {SETTLE_RAMP} {value})" if settle else value
+        return ramp(value) if settle else value
 
     signal = waveform(VCM, 2 * AMPLITUDE, INPUT_FREQUENCY, 0, phase_degrees, settle)
     clock = waveform(CLOCK_LEVEL, CLOCK_SWING, CLOCK_FREQUENCY, CLOCK_DELAY, CLOCK_PHASE, settle)
