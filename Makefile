@@ -42,9 +42,10 @@ stitch-check: build/encoder.vvp
 	ADC_CHUNKS=1 signoff sim $(CONFIG) adc --corner tt --out build/adc_continuous
 	$(PYTHON) benches/stitch_check.py build/adc_chunks/spec/adc/tt/codes.json build/adc_continuous/spec/adc/tt/codes.json
 
-# One die's mismatch in the whole converter at tt, seed 1 (doc/whole_circuit_record.md).
+# One die's mismatch in the whole converter at tt, seed 1 (doc/whole_circuit_record.md). It keeps every
+# parallel copy of the slice, so it runs in four chunks to stay inside the bench's 30 minutes.
 adc-mismatch: build/encoder.vvp
-	signoff sim $(CONFIG) adc_mismatch --corner tt --out build/adc_mismatch
+	ADC_MISMATCH_SEED=1 ADC_CHUNKS=4 signoff sim $(CONFIG) adc --corner tt --out build/adc_mismatch
 
 # Redraws the committed plot from the last typical run.
 # CODES names another run's record, for example build/signoff/flash_adc/spec/adc/tt/codes.json after make signoff.

@@ -255,7 +255,7 @@ def main():
     vdd = float(environment_value("SIGNOFF_VDD"))
     vdd_d = float(environment_value("SIGNOFF_VDD_D"))
     # ADC_CHUNKS=1 runs the record in one piece, to check the stitched record against it, and
-    # ADC_MISMATCH_SEED draws one die's mismatch (the adc_mismatch bench); no row reads either.
+    # ADC_MISMATCH_SEED draws one die's mismatch; neither is set in sign-off.
     chunks = int(os.environ.get("ADC_CHUNKS", CHUNKS))
     samples = chunk_samples(chunks)
     os.chdir(folder)
