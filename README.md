@@ -97,14 +97,17 @@ The whole converter as drawn has 27,436 equations, most of them the internal, th
 substrate nodes of about 2,400 npn13G2 instances. Outside mismatch runs the adc bench folds
 each group of parallel copies in the slice (the preamp's 24 + 24, the track pair's 8 + 8 and
 the cross-coupled pair's 4 + 4) into one instance with m set to its count, which leaves 9,022
-equations and the same circuit: at tt the folded and the drawn records gave the same 64 codes
-with 1,580 against 3,730 s of CPU (doc/failures/whole_circuit_time.md). A mismatch run keeps
-every copy, since the kit draws one mismatch per instance.
+equations and the same circuit: at tt the folded and the drawn records, two runs of
+`signoff sim ... adc --corner tt` side by side on the schematic, gave the same 64 codes with
+1,580 against 3,730 s of CPU (doc/failures/whole_circuit_time.md). A mismatch run keeps every
+copy, since the kit draws one mismatch per instance, and so `make adc-mismatch` runs its record
+in four chunks.
 
 Each chunk of the record starts from a 40 ns settling run with every source ramped to its
 starting value and held, whose circuit nodes start the KLU transient as `.ic`
 (doc/failures/whole_circuit_start.md). A record needs about 860 Newton iterations per
-simulated ns, about 15 ms each folded when a few runs share the machine. The bench saves only
+simulated ns, about 15 ms each folded when a few runs share the machine (timed in 7 ns
+windows at tt on the schematic). The bench saves only
 the encoder outputs, the slice outputs, three taps, the input, the clock of the middle slice
 and the supplies, and prints its own CPU time as cpu_s.
 
