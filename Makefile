@@ -37,15 +37,19 @@ typical: build/encoder.vvp
 	signoff sim $(CONFIG) adc --corner tt
 
 # The record in two chunks against the same record in one run, at tt (doc/whole_circuit_record.md).
+# signoff sim exits 1 while model_agreement and power_stretch stand open, so its status is
+# ignored here and the records it writes are read instead; a run that wrote none fails below.
 stitch-check: build/encoder.vvp
-	signoff sim $(CONFIG) adc --corner tt --out build/adc_chunks
-	ADC_CHUNKS=1 signoff sim $(CONFIG) adc --corner tt --out build/adc_continuous
+	-signoff sim $(CONFIG) adc --corner tt --out build/adc_chunks
+	-ADC_CHUNKS=1 signoff sim $(CONFIG) adc --corner tt --out build/adc_continuous
 	$(PYTHON) benches/stitch_check.py build/adc_chunks/spec/adc/tt/codes.json build/adc_continuous/spec/adc/tt/codes.json
 
 # One die's mismatch in the whole converter at tt, seed 1 (doc/whole_circuit_record.md). It keeps every
 # parallel copy of the slice, so it runs in four chunks to stay inside the bench's 30 minutes.
 adc-mismatch: build/encoder.vvp
-	ADC_MISMATCH_SEED=1 ADC_CHUNKS=4 signoff sim $(CONFIG) adc --corner tt --out build/adc_mismatch
+	-ADC_MISMATCH_SEED=1 ADC_CHUNKS=4 signoff sim $(CONFIG) adc --corner tt --out build/adc_mismatch
+	grep -E '^(sndr_db|max_error_lsb|power_mw|cpu_s) = ' build/adc_mismatch/spec/adc/tt/command.log
+	test -s build/adc_mismatch/spec/adc/tt/codes.json
 
 # Redraws the committed plot from the last typical run.
 # CODES names another run's record, for example build/signoff/flash_adc/spec/adc/tt/codes.json after make signoff.

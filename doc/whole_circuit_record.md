@@ -65,17 +65,21 @@ slope is the larger error there. The bench prints both the peak movement
 
 ## One die's mismatch
 
-`make adc-mismatch` runs the adc_mismatch bench, the same bench at tt with the kit's mismatch
-sections and seed 1, so every device of the converter carries its own draw and both chunks
-carry the same die. It keeps every parallel copy of the slice, since the kit draws one
-mismatch per instance, and so takes about twice the CPU of the folded record; it has its own
-60-minute limit and CI does not run it. We ran the target once as committed, on the schematic,
-with the phase aimed by the sampling decks as in sign-off.
+`make adc-mismatch` runs the same bench at tt with the kit's mismatch sections and seed 1, so
+every device of the converter carries its own draw and every chunk carries the same die. It
+keeps every parallel copy of the slice, since the kit draws one mismatch per instance, so an
+iteration costs about three times the folded one, and it runs the record in four chunks of 16
+samples to stay inside the bench's 30 minutes (doc/failures/whole_circuit_time.md). We ran the
+target once as committed, on the schematic, with the phase aimed by the sampling decks as in
+sign-off, and once before in two chunks.
 
 | Run | sndr_db | max_error_lsb | power_mw | Fitted phase on the worst plateau | CPU | Wall time |
 |---|---|---|---|---|---|---|
-| tt, mismatch seed 1 | 32.559 | 0.710 | 73.56 | no (ideal 32.49 dB there) | 3,888 s | 37 min |
+| tt, mismatch seed 1, four chunks (`make adc-mismatch`) | 32.559 | 0.710 | 73.56 | no (ideal 32.49 dB there) | 5,422 s | 24 min |
+| tt, mismatch seed 1, two chunks | 32.559 | 0.710 | 73.56 | no (ideal 32.49 dB there) | 3,888 s | 37 min |
 | tt, no mismatch (sign-off run) | 31.966 | 0.767 | 70.53 | no (ideal 32.49 dB there) | 1,641 s | 16 min |
+
+The four-chunk and two-chunk records of the die gave the same 64 codes.
 
 Both records sit on the same plateau of the sampling grid, so the 0.6 dB between them is this
 die's mismatch, which here happens to take some error off the ideal quantizer's. One die says

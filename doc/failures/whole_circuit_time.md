@@ -97,3 +97,18 @@ on a clean clone, with an empty HOME, then took 22 minutes on 8 cores. The adc b
 fast_hot, with the same sndr, max error and power as the run before the fold to the last
 printed digit (schematic). The sampling decks now run their input ramp beside the aperture
 probes, and take about 1 minute at tt and 3.5 minutes at fast_hot.
+
+## Mismatch record
+
+`make adc-mismatch` timed out at the bench's 30 minutes once the rest of the record had moved
+to the folded netlist. A mismatch run cannot fold: the kit draws one area per instance, and a
+folded instance would carry one draw for all its copies. Its record in two chunks of 46 ns
+needed about 33 minutes of transient on top of 4 minutes of sampling decks and settling.
+
+- A 3 ns window of the drawn converter with mismatch, four runs side by side, took 1,844 to
+  1,915 iterations and 89 to 109 s each, 49 ms an iteration, the same as two runs side by side
+  over a whole chunk. Four chunks of 30 ns were estimated at 21 minutes of transient and 25 in
+  all.
+- The target now runs the record in four chunks of 16 samples. It took 24 minutes and 5,422 s
+  of CPU at tt, and gave the same 64 codes as the two-chunk record of the same die
+  (doc/whole_circuit_record.md).
