@@ -85,10 +85,11 @@ SIGNOFF PASS is signed off. Rows not met yet are listed, with their figure and r
 CI (`.ci/run`) installs what it uses, builds the encoder, runs `make test` and then
 `signoff run signoff/flash_adc.toml`.
 
-One run of `.ci/run` on a clean clone, with an empty HOME, took 22 minutes on 8 cores,
+One run of `.ci/run` on a clean clone, with an empty HOME, took 23 minutes on 8 cores,
 against the 45 minutes CI must stay within and the 30 it aims at. Most of it is the
-whole-circuit bench, whose three corners run their two chunks each side by side: 16, 14 and
-20 minutes of wall time at tt, slow_cold and fast_hot. doc/adc_tt.png is drawn by `make plot`
+whole-circuit bench, whose three corners run their two chunks each side by side: 16, 13 and
+20 minutes of wall time at tt, slow_cold and fast_hot. The results table above comes from
+that run, on the schematic. doc/adc_tt.png is drawn by `make plot`
 (flashadc/plot.py) from a tt record of the same codes.
 
 ## CPU time
