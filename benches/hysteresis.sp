@@ -1,71 +1,69 @@
 slice hysteresis after a full-scale previous decision
 
-* SUPPLIES AND BIAS
-vcc vcc 0 {vdd}
-vdd vdd_d 0 {vdd_d}
-ibias 0 ibias 50u
-* The slice at tap 16 is in group 1, as in the core. Its group diode carries one slice and
-* not eight, so vbn moves less at the clock crossings than in the core.
-xbias ibias vbn0 vbn1 vbn2 vbn3 vbn_clock vcc 0 bias
-
-* LADDER
-* the rest of the ladder and the 2 ohm reference sources, slice at tap 16
-vrb vrb 0 1.2
-rbot vrb rlo 77
-vrt vrt 0 1.6
-rtop rhi vrt 82
+.include $ROOT/benches/slice_drive.inc
 
 * INPUT
-* Odd edges see full scale on one side, even edges the tap plus a step that moves
-* 0.1 mV each pair, from 3 mV on the far side to 3 mV on the near side of the tap. The first
-* run comes from full scale low, the second from full scale high (side = -1).
-.param vtap=1.4 side=1
-vstep step 0 pwl(0 {vtap-side*3.05m} 2.4n {vtap-side*3.05m} 124.4n {vtap+side*3.05m})
-vfull full step pulse(0 {-side*0.2} 0.6n 30p 30p 0.97n 2n)
-rsig full vin 25
-
-* CLOCK
-vck ckd 0 pulse(0 {vdd_d} 0.485n 30p 30p 0.47n 1n)
-vckb ckbd 0 pulse({vdd_d} 0 0.485n 30p 30p 0.47n 1n)
-rck ckd ck 50
-rckb ckbd ckb 50
+* Each pair of edges is a full-scale edge and a test edge. The test level is held from 0.87 ns
+* before its edge until 0.65 ns after it, when the slave has latched, and the full-scale level
+* stands from 0.35 ns before its edge to 0.13 ns after it. The test level moves 0.1 mV a pair,
+* from 3 mV on the far side to 3 mV on the near side of the tap (side = 1 comes from full scale
+* low). With far = 1 the input leaves for the far side's full scale 0.1 ns after each test edge,
+* as at a steep crossing.
+.param vtap=1.4 side=1 far=0
+vstep step 0 pwl(0 0 1n {vtap-side*3m} 21.5n {vtap-side*3m} 141.5n {vtap+side*3m})
+vnear near step pulse(0 {-side*0.2} 20.15n 30p 30p 0.45n 2n)
+vfar sig near pulse(0 {side*0.2*far} 21.6n 30p 30p 0.52n 2n)
+rsig sig vin 25
 
 * DUT
-xdut vin rlo rhi ck ckb vbn1 vcc vdd_d 0 q slice
+xdut vin rlo rhi ck1 ckb1 vbn1 vcc vdd_d 0 q slice
 * encoder input and wiring
 cq q 0 50f
 
 .control
 set num_threads=1
-op
-let tap = v(rhi)
+* The first pass finds the tap and the tree's delay, so that every edge falls at 0.5 ns + k ns.
+tran 10p 20n
+meas tran tap avg v(rhi) from=18n to=20n
+meas tran edge when v(ck1)=v(ckb1) rise=1 from=18n
+let delay = edge - 18.1n
 alterparam vtap = $&tap
-reset
-tran 10p 125n
-let half = mean(v(vdd_d))/2
-* The first test edge that decides against the previous full-scale decision shows at q
-* within the same period.
-meas tran flip_up when v(q)=$&half rise=1 from=2n
-let k = floor((flip_up - 0.5n)/1n)
-let after_low = -3.05m + 6.1m*(k + 0.5 - 2.4)/122 - 0.05m
-* the next run opens a new plot, so the result is kept in a variable
-set after_low = $&after_low
-alterparam side = -1
-reset
-tran 10p 125n
-let half = mean(v(vdd_d))/2
-meas tran flip_down when v(q)=$&half fall=1 from=2n
-let k = floor((flip_down - 0.5n)/1n)
-let after_high = 3.05m - 6.1m*(k + 0.5 - 2.4)/122 + 0.05m
-let after_low = $after_low
-let signed = 1000*(after_low - after_high)
+alterparam lag = $&delay
+
+* The first test edge that decides against the full-scale decision shows at q within its period,
+* and the threshold lies half a step below its level.
+foreach case 0 1
+  alterparam far = $case
+  alterparam side = 1
+  reset
+  tran 10p 142.5n
+  let half = mean(v(vdd_d))/2
+  meas tran flip_up when v(q)=$&half rise=1 from=21.5n
+  let pair = (floor((flip_up - 0.5n)/1n) + 0.5 - 21.5)/2
+  let after_low = -3m + 0.1m*pair - 0.05m
+  set after_low_$case = $&after_low
+  alterparam side = -1
+  reset
+  tran 10p 142.5n
+  let half = mean(v(vdd_d))/2
+  meas tran flip_down when v(q)=$&half fall=1 from=21.5n
+  let pair = (floor((flip_down - 0.5n)/1n) + 0.5 - 21.5)/2
+  let after_high = 3m - 0.1m*pair + 0.05m
+  set after_high_$case = $&after_high
+end
+
+* REPORT
+* Positive hysteresis keeps the previous decision.
+let low_mv = 1000*$after_low_0
+let high_mv = 1000*$after_high_0
+let signed = low_mv - high_mv
 let magnitude = abs(signed)
-let low_mv = 1000*after_low
-let high_mv = 1000*after_high
+let far_signed = 1000*($after_low_1 - $after_high_1)
 echo threshold_after_low_mv = $&low_mv
 echo threshold_after_high_mv = $&high_mv
 echo hysteresis_signed_mv = $&signed
 echo hysteresis_mv = $&magnitude
+echo hysteresis_far_signed_mv = $&far_signed
 .endc
 
 .end
