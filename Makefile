@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG = signoff/flash_adc.toml
 ENCODER_RTL = rtl/encoder.sv rtl/encoder_demux.sv rtl/encoder_bubble.sv rtl/encoder_gray.sv rtl/encoder_binary.sv
 
-.PHONY: all test typical stitch-check adc-mismatch signoff plot tables track-offsets encoder_bench encoder_reset encoder_cosim_check divider_check clock-check clean
+.PHONY: all test typical stitch-check adc-mismatch signoff plot tables track-offsets encoder_bench encoder_reset encoder_cosim_check divider_check clock-check crossings clean
 
 all: build/encoder.vvp
 
@@ -108,6 +108,29 @@ build/clock/check_%.log: benches/clock_tree_check.sp cells/clock_tree.spice cell
 	  tail -n +2 $< | sed 's#\.\./cells/#$(CURDIR)/cells/#'; } > build/clock/check_$*.sp
 	cd build/clock && ngspice -b check_$*.sp > check_$*.log 2>&1
 	grep -E '^[a-z_0-9]+ = ' $@
+
+# CROSSINGS
+# Each block's short benches once at the crossings beyond the three corners, outside CI
+# (doc/crossings.md). A bench that misses a row there still leaves its figures, so the status of
+# signoff sim is kept in each log and the summary reads the figures.
+CROSSING_CORNERS = slow_cold fast_hot_low_supply slow_devices_fast_passives fast_devices_slow_passives
+CROSSING_BENCHES = resolve hysteresis headroom bias cml2cmos offset
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+clock_header_fast_hot_low_supply = mos_ff hbt_bcs res_bcs cap_bcs 85 1.71 1.08
+clock_header_slow_devices_fast_passives = mos_ss hbt_wcs res_bcs cap_bcs -20 1.71 1.08
+clock_header_fast_devices_slow_passives = mos_ff hbt_bcs res_wcs cap_wcs 85 1.89 1.32
+
+crossings: $(CROSSING_RUNS) $(foreach corner,$(CROSSING_CORNERS),build/clock/check_$(corner).log)
+	$(MAKE) --no-print-directory divider_check DIVIDER_CORNERS="slow_cold:mos_ss:1.08:-20 fast_hot_low_supply:mos_ff:1.08:85"
+	for run in $(CROSSING_RUNS); do echo "$$run"; grep -E '^(row|[a-z]+ [a-z_]+:)' $$run || true; done
+
+# The offset runs the nominal slice, since a crossing is one run and not a Monte Carlo.
+build/crossings/%.log:
+	mkdir -p build/crossings
+	set -- $$(echo $* | tr '.' ' '); \
+	  samples=$$(test $$1 = offset && echo "--samples 0"); \
+	  signoff sim signoff/crossings.toml $$1 --corner $$2 $$samples --out build/crossings/$$1/$$2 > $@ 2>&1; \
+	  echo "status $$?" >> $@
 
 clean:
 	rm -rf build

@@ -4,12 +4,12 @@ headroom, slices at taps 1 and 31 with the clock tree and divider, input over th
 * Every source starts at zero and ramps up in the first nanosecond, since the operating point
 * with both slices, the clock tree and the divider in it does not converge at slow_cold. The
 * bias current ramps with vcc, since the master's cascode takes its gate from vcc. The bias
-* groups settle within about 20 ns, and the input sweep and every figure start at 40 ns.
+* groups settle within about 20 ns, and the input sweep and every figure start at 40 ns, but
+* the lv terminal pairs are read from 1 ns on, through the first clock edges after power-up.
 vcc vcc 0 pwl(0 0 1n {vdd})
 vdd vdd_d 0 pwl(0 0 1n {vdd_d})
 ibias 0 ibias pwl(0 0 1n 50u)
-* Slice 1 is in group 0 and slice 31 in group 3, as in the core. Group 3's line is named vbn,
-* the one bias net whose tails the headroom script reads.
+* Slice 1 is in group 0 and slice 31 in group 3, as in the core.
 xbias ibias vbn0 vbn1 vbn2 vbn vbn_clock vcc 0 bias
 
 * LADDER

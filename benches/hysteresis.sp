@@ -7,12 +7,12 @@ slice hysteresis after a full-scale previous decision
 * before its edge until 0.65 ns after it, when the slave has latched, and the full-scale level
 * stands from 0.35 ns before its edge to 0.13 ns after it. The test level moves 0.1 mV a pair,
 * from 3 mV on the far side to 3 mV on the near side of the tap (side = 1 comes from full scale
-* low). With far = 1 the input leaves for the far side's full scale 0.1 ns after each test edge,
-* as at a steep crossing.
+* low). With far = 1 the input leaves the test level at each test edge for the far side, at
+* 0.18 V/ns for 0.5 ns, the steepest slope of a full-scale sine at 9/64 fs, as at a crossing.
 .param vtap=1.4 side=1 far=0
 vstep step 0 pwl(0 0 1n {vtap-side*3m} 21.5n {vtap-side*3m} 141.5n {vtap+side*3m})
 vnear near step pulse(0 {-side*0.2} 20.15n 30p 30p 0.45n 2n)
-vfar sig near pulse(0 {side*0.2*far} 21.6n 30p 30p 0.52n 2n)
+vfar sig near pulse(0 {side*0.09*far} 21.5n 0.5n 30p 0.15n 2n)
 rsig sig vin 25
 
 * DUT

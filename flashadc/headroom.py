@@ -271,9 +271,14 @@ def extreme(values, time, largest=True):
     return float(values[index]), float(time[index])
 
 
-def measure(devices, waves, skip_s=4e-9, clocks=DEFAULT_CLOCKS.split(","), bias="vbn", supply="vdd_d"):
+def measure(devices, waves, skip_s=4e-9, clocks=DEFAULT_CLOCKS.split(","), bias=("vbn",), supply="vdd_d",
+            lv_skip_s=None):
+    """Figures after skip_s, the lv terminal pairs after lv_skip_s, which may reach into the start-up."""
     time = waves["time"]
     figures = []
+    if isinstance(bias, str):
+        bias = (bias,)
+    lv_skip_s = skip_s if lv_skip_s is None else lv_skip_s
 
     # HBT
     hbts = [device for device in devices if device.kind == "hbt"]
@@ -316,22 +321,32 @@ def measure(devices, waves, skip_s=4e-9, clocks=DEFAULT_CLOCKS.split(","), bias=
     figures.append(worst(off_vgs))
 
     # LV TERMINAL PAIRS
+    # Each pair is also taken against the digital supply at the same instant, since the plan
+    # keeps every lv pair near vdd_d and not only inside the rating.
     lv = [device for device in devices if device.kind == "lv"]
     if not lv:
         raise HeadroomError("no sg13_lv device found")
+    window = time >= lv_skip_s
+    if not window.any():
+        raise HeadroomError(f"the waveforms end at {time[-1]:.3g} s, before the lv start of {lv_skip_s:.3g} s")
     pairs = []
+    over = []
     for device in lv:
-        levels = {key: voltage(waves, net, device)[settled] for key, net in device.nets.items()}
+        levels = {key: voltage(waves, net, device)[window] for key, net in device.nets.items()}
         for first, second in itertools.combinations("dgsb", 2):
-            value, at = extreme(np.abs(levels[first] - levels[second]), time[settled])
+            across = np.abs(levels[first] - levels[second])
+            value, at = extreme(across, time[window])
             pairs.append(Figure("lv_terminal_max_v", value, device.name, f"{first}{second}", at))
-    figures.append(worst(pairs))
+            value, at = extreme(across - waves[supply][window], time[window])
+            over.append(Figure("lv_over_supply_max_v", value, device.name, f"{first}{second}", at))
+    figures += [worst(pairs), worst(over)]
 
     # HV TAILS
     tails = [device for device in devices
-             if device.model.startswith(HV_PREFIX + "nmos") and device.nets["g"] == bias]
-    if not tails:
-        raise HeadroomError(f"no sg13_hv NMOS has its gate on {bias}")
+             if device.model.startswith(HV_PREFIX + "nmos") and device.nets["g"] in bias]
+    for net in bias:
+        if not any(device.nets["g"] == net for device in tails):
+            raise HeadroomError(f"no sg13_hv NMOS has its gate on {net}")
     vds = []
     for device in tails:
         drain, source = (voltage(waves, device.nets[key], device)[settled] for key in "ds")
@@ -353,8 +368,9 @@ def main(argv=None):
     parser.add_argument("--netlist", default="run.sp")
     parser.add_argument("--waves", default="headroom.raw")
     parser.add_argument("--skip-ns", type=float, default=4.0, help="start-up left out of every figure")
+    parser.add_argument("--lv-skip-ns", type=float, help="start-up left out of the lv pairs (default --skip-ns)")
     parser.add_argument("--clocks", default=DEFAULT_CLOCKS)
-    parser.add_argument("--bias", default="vbn")
+    parser.add_argument("--bias", default="vbn", help="bias nets of the hv tails, separated by commas")
     parser.add_argument("--supply", default="vdd_d")
     parser.add_argument("--save-list", action="store_true", help="print the .save lines the figures need")
     arguments = parser.parse_args(argv)
@@ -369,8 +385,10 @@ def main(argv=None):
             print("\n".join(save_lines(devices, [arguments.supply])))
             return 0
         waves = read_raw(folder / arguments.waves)
-        figures = measure(devices, waves, arguments.skip_ns * 1e-9, clocks, arguments.bias.lower(),
-                          arguments.supply.lower())
+        bias = [net.strip() for net in arguments.bias.lower().split(",") if net.strip()]
+        lv_skip_ns = arguments.skip_ns if arguments.lv_skip_ns is None else arguments.lv_skip_ns
+        figures = measure(devices, waves, arguments.skip_ns * 1e-9, clocks, bias, arguments.supply.lower(),
+                          lv_skip_ns * 1e-9)
     except HeadroomError as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1

@@ -59,6 +59,7 @@ EXPECTED = {
     "vbc_max_v": (0.15, "xs1.xq1", 6.0),
     "lv_off_vgs_max_v": (-0.15, "xs2.xmsw", 7.0),
     "lv_terminal_max_v": (1.40, "xs1.xout.xmp", 5.0),
+    "lv_over_supply_max_v": (0.20, "xs1.xout.xmp", 5.0),
     "hv_tail_vds_min_v": (0.15, "xs2.xmtail", 7.0),
 }
 
@@ -134,6 +135,70 @@ def test_gate_low_level():
     figures = {figure.name: figure for figure in measure(devices, waves, 4e-9, ["ck", "ckb"])}
     assert figures["lv_off_vgs_max_v"].value == pytest.approx(0.1)
     assert figures["lv_off_vgs_max_v"].device == "xs1.xmsw"
+
+
+def test_over_supply_follows_the_supply():
+    devices = flatten(CASES / "headroom_run.sp")
+    waves = read_raw(WAVES)
+    # With vdd_d at 1.3 V at 5 ns the largest pair, 1.4 V there, is only 0.1 V over. At 4 ns
+    # vdd_d drops to 1.05 V while xs2's output gate sits at 1.25 V, which is 0.2 V over.
+    waves["vdd_d"] = waves["vdd_d"].copy()
+    waves["vdd_d"][TIME_NS.index(5)] = 1.3
+    waves["vdd_d"][TIME_NS.index(4)] = 1.05
+    waves["xs2.o"] = waves["xs2.o"].copy()
+    waves["xs2.o"][TIME_NS.index(4)] = 1.25
+    figures = {figure.name: figure for figure in measure(devices, waves, 4e-9, ["ck", "ckb"])}
+    assert figures["lv_terminal_max_v"].value == pytest.approx(1.4)
+    assert figures["lv_terminal_max_v"].device == "xs1.xout.xmp"
+    over = figures["lv_over_supply_max_v"]
+    assert over.value == pytest.approx(0.2)
+    assert (over.device, over.detail, over.time) == ("xs2.xout.xmp", "dg", pytest.approx(4e-9))
+
+
+def test_lv_pairs_reach_into_start_up():
+    devices = flatten(CASES / "headroom_run.sp")
+    waves = read_raw(WAVES)
+    # xs1's output inverter sees 1.5 V from gate to drain at 2 ns, inside the start-up
+    waves["xs1.x"] = waves["xs1.x"].copy()
+    waves["xs1.x"][TIME_NS.index(2)] = -0.3
+    settled = {figure.name: figure for figure in measure(devices, waves, 4e-9, ["ck", "ckb"])}
+    assert settled["lv_terminal_max_v"].value == pytest.approx(1.4)
+    early = {figure.name: figure for figure in measure(devices, waves, 4e-9, ["ck", "ckb"], lv_skip_s=1e-9)}
+    assert early["lv_terminal_max_v"].value == pytest.approx(1.5)
+    assert early["lv_terminal_max_v"].time == pytest.approx(2e-9)
+    assert early["lv_over_supply_max_v"].value == pytest.approx(0.3)
+    # the other figures keep their own start
+    assert early["vce_max_v"].value == pytest.approx(settled["vce_max_v"].value)
+    assert early["hv_tail_vds_min_v"].value == pytest.approx(settled["hv_tail_vds_min_v"].value)
+
+
+def test_lv_start_on_the_command_line(capsys):
+    status = main(["--dir", str(CASES), "--netlist", "headroom_run.sp", "--waves", "headroom_waves.raw",
+                   "--clocks", "ck,ckb", "--skip-ns", "4", "--lv-skip-ns", "0"])
+    out = capsys.readouterr().out
+    assert status == 0
+    # from 0 ns, xs2's inverter has 1.35 V from gate to drain at 2 ns, below the 1.4 V at 5 ns
+    assert figures_of(out)["lv_terminal_max_v"] == pytest.approx(1.4)
+    assert figures_of(out)["vce_max_v"] == pytest.approx(1.56)
+
+
+def test_several_bias_nets():
+    devices = flatten(CASES / "headroom_run.sp")
+    waves = read_raw(WAVES)
+    waves["ibias"] = waves["ibias"] * 0.8
+    one = {figure.name: figure for figure in measure(devices, waves, 4e-9, ["ck", "ckb"], ["vbn"])}
+    both = {figure.name: figure for figure in measure(devices, waves, 4e-9, ["ck", "ckb"], ["vbn", "ibias"])}
+    assert (one["hv_tail_vds_min_v"].value, one["hv_tail_vds_min_v"].device) == (pytest.approx(0.15), "xs2.xmtail")
+    assert (both["hv_tail_vds_min_v"].value, both["hv_tail_vds_min_v"].device) == (pytest.approx(0.12), "xbias.xmdio")
+    reversed_order = measure(devices, waves, 4e-9, ["ck", "ckb"], ["ibias", "vbn"])
+    assert [figure.device for figure in reversed_order if figure.name == "hv_tail_vds_min_v"] == ["xbias.xmdio"]
+
+
+def test_bias_net_with_no_tail_fails(capsys):
+    status = main(["--dir", str(CASES), "--netlist", "headroom_run.sp", "--waves", "headroom_waves.raw",
+                   "--clocks", "ck,ckb", "--bias", "vbn,vbn_missing"])
+    assert status == 1
+    assert "no sg13_hv NMOS has its gate on vbn_missing" in capsys.readouterr().err
 
 
 # BAD INPUTS
