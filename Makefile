@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG = signoff/flash_adc.toml
 ENCODER_RTL = rtl/encoder.sv rtl/encoder_demux.sv rtl/encoder_bubble.sv rtl/encoder_gray.sv rtl/encoder_binary.sv
 
-.PHONY: all test typical stitch-check adc-mismatch signoff plot tables track-offsets encoder_bench encoder_reset encoder_cosim_check divider_check clock-check crossings clean
+.PHONY: all test typical stitch-check adc-mismatch signoff plot tables track-offsets offset-corners encoder_bench encoder_reset encoder_cosim_check divider_check clock-check crossings clean
 
 all: build/encoder.vvp
 
@@ -71,6 +71,26 @@ tables:
 track-offsets:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_track_offsets.py
 	$(PYTHON) benches/track_offsets.py
+
+# OFFSET AT EVERY CORNER
+# The offset row is judged at tt alone, but the model's DNL and INL rows take the offsets of
+# every corner (doc/clocked_offset.md). signoff sim exits 1 when a corner is over the row's
+# limit, so the target prints the row line and fails only where a corner gave no sigma.
+OFFSET_CORNERS = tt slow_cold fast_hot
+OFFSET_JOBS ?= 2
+OFFSET_OUT ?= build/offset_corners
+
+offset-corners:
+	mkdir -p $(OFFSET_OUT)
+	for corner in $(OFFSET_CORNERS); do \
+	  signoff sim $(CONFIG) offset --corner $$corner -j $(OFFSET_JOBS) --out $(OFFSET_OUT)/$$corner \
+	    > $(OFFSET_OUT)/$$corner.log 2>&1; \
+	  echo "$$corner: $$(grep -E '^row offset_sigma' $(OFFSET_OUT)/$$corner.log)"; \
+	done
+	for corner in $(OFFSET_CORNERS); do \
+	  grep -E '^row offset_sigma, .*: [0-9.]+ mV' $(OFFSET_OUT)/$$corner.log | grep -q -v 'not measured' \
+	    || { echo "offset-corners: no sigma at $$corner, see $(OFFSET_OUT)/$$corner.log"; exit 1; }; \
+	done
 
 # DIVIDER
 # The deck holds no models, so each corner folder gets the kit's .spiceinit and a corner file.

@@ -104,9 +104,10 @@ cq31 q31 0 50f
 .save v(xclock.xbranch3.second_ckb) v(xclock.xbranch3.tail) v(xclock.xbranch3.xconvert_ck.common) v(xclock.xbranch3.xconvert_ck.mirror) v(xclock.xbranch3.xconvert_ckb.common) v(xclock.xbranch3.xconvert_ckb.mirror) v(xdivider.q) v(xdivider.q_n)
 .save v(xdivider.xdriver.net1) v(xdivider.xtoggle.clkneg) v(xdivider.xtoggle.clkpos) v(xdivider.xtoggle.db) v(xdivider.xtoggle.net1) v(xdivider.xtoggle.net10) v(xdivider.xtoggle.net11) v(xdivider.xtoggle.net12)
 .save v(xdivider.xtoggle.net2) v(xdivider.xtoggle.net3) v(xdivider.xtoggle.net4) v(xdivider.xtoggle.net5) v(xdivider.xtoggle.net6) v(xdivider.xtoggle.net7) v(xdivider.xtoggle.net8) v(xdivider.xtoggle.net9)
-.save v(xs1.le) v(xs1.mn) v(xs1.mp) v(xs1.mt) v(xs1.pe) v(xs1.pn) v(xs1.pp) v(xs1.se)
-.save v(xs1.sl) v(xs1.sn) v(xs1.sp) v(xs1.st) v(xs1.te) v(xs1.xout.base_n) v(xs1.xout.base_p) v(xs1.xout.enable)
-.save v(xs1.xout.fn) v(xs1.xout.fp) v(xs1.xout.ft) v(xs1.xout.on) v(xs1.xout.op) v(xs1.xout.sink) v(xs1.xout.x) v(xs31.le)
+.save v(xs1.keep_latch) v(xs1.keep_slave_latch) v(xs1.keep_slave_track) v(xs1.keep_track) v(xs1.le) v(xs1.mn) v(xs1.mp) v(xs1.mt)
+.save v(xs1.pe) v(xs1.pn) v(xs1.pp) v(xs1.se) v(xs1.sl) v(xs1.sn) v(xs1.sp) v(xs1.st)
+.save v(xs1.te) v(xs1.xout.base_n) v(xs1.xout.base_p) v(xs1.xout.enable) v(xs1.xout.fn) v(xs1.xout.fp) v(xs1.xout.ft) v(xs1.xout.on)
+.save v(xs1.xout.op) v(xs1.xout.sink) v(xs1.xout.x) v(xs31.keep_latch) v(xs31.keep_slave_latch) v(xs31.keep_slave_track) v(xs31.keep_track) v(xs31.le)
 .save v(xs31.mn) v(xs31.mp) v(xs31.mt) v(xs31.pe) v(xs31.pn) v(xs31.pp) v(xs31.se) v(xs31.sl)
 .save v(xs31.sn) v(xs31.sp) v(xs31.st) v(xs31.te) v(xs31.xout.base_n) v(xs31.xout.base_p) v(xs31.xout.enable) v(xs31.xout.fn)
 .save v(xs31.xout.fp) v(xs31.xout.ft) v(xs31.xout.on) v(xs31.xout.op) v(xs31.xout.sink) v(xs31.xout.x)

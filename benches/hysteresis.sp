@@ -22,8 +22,10 @@ cq q 0 50f
 
 .control
 set num_threads=1
+* 5 ps steps, since at 10 ps some mismatch samples and slice variants stopped with timestep too
+* small, in HBTs of the clock branch and the slice that carry almost no current.
 * The first pass finds the tap and the tree's delay, so that every edge falls at 0.5 ns + k ns.
-tran 10p 20n
+tran 5p 20n
 meas tran tap avg v(rhi) from=18n to=20n
 meas tran edge when v(ck1)=v(ckb1) rise=1 from=18n
 let delay = edge - 18.1n
@@ -36,7 +38,7 @@ foreach case 0 1
   alterparam far = $case
   alterparam side = 1
   reset
-  tran 10p 142.5n
+  tran 5p 142.5n
   let half = mean(v(vdd_d))/2
   meas tran flip_up when v(q)=$&half rise=1 from=21.5n
   let pair = (floor((flip_up - 0.5n)/1n) + 0.5 - 21.5)/2
@@ -44,7 +46,7 @@ foreach case 0 1
   set after_low_$case = $&after_low
   alterparam side = -1
   reset
-  tran 10p 142.5n
+  tran 5p 142.5n
   let half = mean(v(vdd_d))/2
   meas tran flip_down when v(q)=$&half fall=1 from=21.5n
   let pair = (floor((flip_down - 0.5n)/1n) + 0.5 - 21.5)/2

@@ -16,15 +16,17 @@ cq q 0 50f
 
 .control
 set num_threads=1
+* 5 ps steps, since at 10 ps some mismatch samples and slice variants stopped with timestep too
+* small, in HBTs of the clock branch and the slice that carry almost no current.
 * The first pass finds the tap and the tree's delay, so that every edge falls at 0.5 ns + k ns.
-tran 10p 20n
+tran 5p 20n
 meas tran tap avg v(rhi) from=18n to=20n
 meas tran edge when v(ck1)=v(ckb1) rise=1 from=18n
 let delay = edge - 18.1n
 alterparam vtap = $&tap
 alterparam lag = $&delay
 reset
-tran 10p 88n
+tran 5p 88n
 let half = mean(v(vdd_d))/2
 meas tran tup when v(q)=$&half rise=1 from=22n
 meas tran tdown when v(q)=$&half fall=1 from=56n

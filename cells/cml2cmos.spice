@@ -36,8 +36,9 @@ xmfn fn vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=1
 * 6u/0.13u at 75 uA sits near weak inversion, so 0.15 V of input switches it fully
 xmdn on fp ft gnd sg13_lv_nmos w=6u l=0.13u
 xmdp op fn ft gnd sg13_lv_nmos w=6u l=0.13u
-* three bias units, since op slews with this current alone
-xmdt ft vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=3
+* four bias units, since op slews with this current alone; with three the resolve bench took
+* 0.501 ns at ss with fast passives
+xmdt ft vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=4
 * mirror load on the digital supply
 xmln on on vdd_d vdd_d sg13_lv_pmos w=4u l=0.13u
 xmlp op on vdd_d vdd_d sg13_lv_pmos w=4u l=0.13u

@@ -123,6 +123,33 @@ xmslt sl ckb st gnd sg13_lv_nmos w=2u l=0.13u
 * tail 0.15 mA, three bias units
 xmsla st vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=3
 
+* KEEP-ALIVE
+* The emitters of the pair that its steering device has turned off float up to the bases with
+* no current, which put 1.53 V on the off device's drain at fast_hot, and 1.76 V at the first
+* edges after power-up. A 2 uA sink on each of the four emitter nodes holds them a VBE below the
+* bases. The gates sit on vcc rather than vbn, so the sinks work before the bias is up.
+* The long sink alone pumped its channel charge into the emitter node as vcc rose and left it
+* at 1.84 V, so a short cascode with little gate area sits between them.
+* sinks 0.3u/10u, 1.7 to 2.4 uA over the corners, hv for the gate on vcc
+xmkeep_track keep_track vcc gnd gnd sg13_hv_nmos w=0.3u l=10u
+xmkeep_latch keep_latch vcc gnd gnd sg13_hv_nmos w=0.3u l=10u
+xmkeep_slave_track keep_slave_track vcc gnd gnd sg13_hv_nmos w=0.3u l=10u
+xmkeep_slave_latch keep_slave_latch vcc gnd gnd sg13_hv_nmos w=0.3u l=10u
+* cascodes, least hv size
+xmkeep_track_cascode te vcc keep_track gnd sg13_hv_nmos w=0.3u l=0.45u
+xmkeep_latch_cascode le vcc keep_latch gnd sg13_hv_nmos w=0.3u l=0.45u
+xmkeep_slave_track_cascode se vcc keep_slave_track gnd sg13_hv_nmos w=0.3u l=0.45u
+xmkeep_slave_latch_cascode sl vcc keep_slave_latch gnd sg13_hv_nmos w=0.3u l=0.45u
+
+* NEUTRALISATION
+* The slave's track pair turns on at the sampling edge while it still holds the last decision,
+* and its collapse couples into the master through each track device's base-collector
+* capacitance. A capacitor from each master node to the opposite slave collector carries the
+* same charge with the other sign.
+* the least cmim, 2.1 fF
+xcnp mp sp cap_cmim w=1.14u l=1.14u
+xcnn mn sn cap_cmim w=1.14u l=1.14u
+
 * OUTPUT
 xout sp sn vbn vcc vdd_d gnd q cml2cmos
 

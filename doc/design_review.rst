@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn. The table keeps each failing
 its severity, the fix taken and the test or run that now covers it. A later review of the plan
 added cases C1 to C3, entered below the first ten. Cases C4 to C16 come from the first
 whole-circuit runs, from a second review of the plan (its R11 to R14) and from a check of the
-measurement code against an independent reference.
+measurement code against an independent reference. Cases C17 to C23 come from rerunning every
+slice bench at its corners with the input held after the test edge, with the real clock and
+bias, and at the crossings of the specification's ranges.
 
 .. list-table::
    :header-rows: 1
@@ -218,3 +220,77 @@ measurement code against an independent reference.
      - The adc bench prints the movement the comparators see at their sampling instants
        (tap_movement_sampled_mv) beside the peak.
      - adc bench at every corner
+   * - C17
+     - The hysteresis bench applied the next full-scale pulse 100 ps after each test edge,
+       which cancelled part of the memory it measured (-0.79 mV signed at fast_hot). With
+       the input held until the slave latched, the slice kept 1.6 mV at fast_hot, over the
+       1.25 mV row, and 3.0 mV with the input leaving for the far side. The slave's track
+       pair collapses on the sampling edge and couples its old decision into the master
+       through its base-collector capacitance.
+     - blocks the specification
+     - The bench holds the test level until the slave has latched, in both directions, and
+       prints the far-side case beside the row. A 2.1 fF cmim from each master node to the
+       opposite slave collector neutralises the coupling.
+     - hysteresis row at every corner, +0.2, +0.2 and +0.4 mV at tt, slow_cold and
+       fast_hot; hysteresis_far_signed_mv 0.8, 0.7 and 1.4 mV for the model
+       (doc/failures/held_hysteresis.md)
+   * - C18
+     - The emitters of each pair that its steering device has turned off float up to the
+       bases, which put 1.53 V on an lv drain at fast_hot, 0.21 V over vdd_d, and 1.76 V at
+       the first edges after power-up.
+     - blocks in silicon
+     - A 2 uA hv sink with its gate on vcc on each of the four emitter nodes, behind a short
+       cascode, so the nodes are held before the bias is up. The headroom bench reads the lv
+       pairs from 1 ns and the hv tails of all three bias nets.
+     - lv_rating row (1.65 V) met at slow_cold and fast_hot; lv_supply row (0.1 V over
+       vdd_d) stands in signoff/pending with its figures
+       (doc/failures/floating_steering_sources.md)
+   * - C19
+     - At fast_hot the CML-to-CMOS stage's low level followed its tail node to 0.555 V, near
+       the first inverter's threshold, which drew 80 uA a slice. At slow_cold the stage took
+       about 0.37 ns against the plan's 0.2 ns.
+     - costs margin
+     - The followers' bases are shifted down through 56 kohm of rhigh by a device that senses
+       the tail node, so the low level sits near 0.25 V at every corner. The delay is not
+       closed. A fourth tail unit keeps resolve_time inside 0.5 ns with slow devices and fast
+       passives.
+     - cml2cmos bench at every corner (op_low_v 0.245, 0.120 and 0.250 V); cml2cmos_delay
+       stands in signoff/pending (doc/failures/cml2cmos_levels.md)
+   * - C20
+     - The clocked offset was judged at tt only, while the DNL and INL rows at fast_hot use
+       that corner's offsets. At fast_hot the clocked terms add about 1.1 mV rms to the
+       1.23 mV track-mode sigma, where the plan allowed 0.35 mV.
+     - blocks the specification
+     - A per-group breakdown at fast_hot puts 41% of the variance on the cross-coupled pair,
+       28% on the preamp pair and 26% on the preamp and latch loads. A cross-coupled pair of 16
+       a side gave 1.39 mV over 47 samples and took resolve_time to 0.498 ns, so the slice is
+       unchanged and the fast_hot sigma stands over the plan's 1.1 mV.
+     - ``make offset-corners`` (doc/clocked_offset.md); offset_sigma row at tt; clocked_offset
+       stands in signoff/pending
+   * - C21
+     - The slice benches drove ck and ckb with ideal rail-to-rail pulses crossing at
+       mid-rail, and biased the slice from an ideal line.
+     - costs margin
+     - The offset, hysteresis and resolve benches drive the slice from the clock tree's own
+       branch, whose inputs come from a source through the input buffer's 430 ohm, with
+       seven more slices' gates on it, and bias it from the bias block's group line with the
+       group's other tails.
+     - resolve_time row (0.454 ns at slow_cold), hysteresis and offset_sigma rows
+   * - C22
+     - The blocks had been run only at the three corners, not at the other crossings that the
+       specification's ranges allow.
+     - costs margin
+     - Three more corners in signoff/crossings.toml: fast and hot at low supply, and passives
+       against transistors both ways.
+     - ``make crossings``, outside CI, recorded in doc/crossings.md. The resolve case with slow
+       devices and fast passives (0.501 ns) is mended; the slave's VBC with fast devices and
+       slow passives (0.214 V) stands in signoff/pending as hbt_vbc_crossing
+   * - C23
+     - With the real clock the offset and hysteresis benches stopped with timestep too small
+       at 10 ps in some mismatch samples and slice variants, at HBTs carrying almost no
+       current, and a row with no figure fails.
+     - blocks the specification
+     - Both benches step at 5 ps, and the keep-alive sinks keep the latch pairs' emitters
+       from floating.
+     - hysteresis at every corner and offset with 30 samples at fast_hot run to the end
+       (doc/failures/bench_stalls.md)

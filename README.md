@@ -28,36 +28,47 @@ whole-circuit figures are from the adc bench in two chunks of 32 samples (doc/wh
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| conversion_tt, conversion | ≤ 1.5 LSB | 0.767 | 0.821 | 0.634 | adc |
-| sndr | ≥ 28 dB | 31.97 | 31.48 | 30.44 | adc |
-| power | ≤ 80 mW | 70.53 | (61.05) | (82.58) | adc |
-| offset_sigma | ≤ 1.5 mV | 0.98 mV (30 samples) | | | offset |
-| hysteresis | ≤ 1.25 mV | 0.61 mV | 0.51 mV | 0.19 mV | hysteresis |
-| resolve_time | ≤ 0.5 ns | | 0.454 ns | | resolve |
-| hbt_vce | ≤ 1.5 V | | | 1.253 V | headroom |
-| hbt_vbc | ≤ 0.2 V | | 0.178 V | | headroom |
+| conversion_tt, conversion | ≤ 1.5 LSB | ADC_ERR | adc |
+| sndr | ≥ 28 dB | ADC_SNDR | adc |
+| power | ≤ 80 mW | ADC_POWER | adc |
+| offset_sigma | ≤ 1.5 mV | 1.08 mV (30 samples) | (0.83 mV) | (1.73 mV) | offset |
+| hysteresis | ≤ 1.25 mV | +0.2 mV | +0.2 mV | +0.4 mV | hysteresis |
+| resolve_time | ≤ 0.5 ns | | 0.434 ns | | resolve |
+| hbt_vce | ≤ 1.5 V | | | 1.296 V | headroom |
+| hbt_vbc | ≤ 0.2 V | | 0.179 V | | headroom |
+| lv_rating | ≤ 1.65 V | | 1.604 V | 1.536 V | headroom |
+| lv_supply | ≤ 0.1 V | | 0.524 V, pending | 0.216 V, pending | headroom |
 | encoder_bench | 0 failures | 0 | | | encoder_bench |
 | encoder_reset | 0 unknown outputs | 0 | | | encoder_reset |
 
-Figures from one run of `.ci/run` (`signoff run -v signoff/flash_adc.toml`) on a clean clone.
-Power is a row at tt alone; the figures in parentheses are printed by the same bench. The
-records did not land on the worst plateau of the sampling grid: the aperture aimed with came
-out 27 to 48 ps short of the one the records show, so the sndr figures can be up to 1.6 dB
-above the worst phase (sndr_worst_phase in `signoff/pending`). The planted fault
-slave_shares_master_loads is not caught at fast_hot, where the patched slice's hysteresis deck
-does not converge; it is a listed miss in `signoff/pending` (doc/failures/fault_hysteresis_start.md).
+Figures from one run of `.ci/run` (`signoff run -v signoff/flash_adc.toml`) on a clean clone,
+except the offset figures in parentheses, which come from `make offset-corners`
+(doc/clocked_offset.md). lv_rating and lv_supply are the project's own rows, in
+signoff/flash_adc.toml. Power is a row at tt alone; the figures in parentheses are printed by
+the same bench. The records did not land on the worst plateau of the sampling grid: the
+aperture aimed with came out 27 to 48 ps short of the one the records show, so the sndr
+figures can be up to 1.6 dB above the worst phase (sndr_worst_phase in `signoff/pending`).
+
+Hysteresis is printed with its sign, positive where the slice keeps its previous decision. It
+is measured with the input held at the test level until the slave has latched. The bench also
+prints the case where the input leaves for the far side of the threshold just after the
+sampling edge, as at a steep crossing: +0.8, +0.7 and +1.4 mV at tt, slow_cold and fast_hot
+(hysteresis_far_signed_mv), which the model has to carry (doc/failures/held_hysteresis.md).
 
 The power figure leaves out the encoder, which runs as compiled logic in the transient and
 draws nothing from vdd_d; its power comes with the encoder's flow.
 
 The headroom bench also prints the largest VGS of an lv steering device while its gate is low,
-the largest voltage across any lv terminal pair and the smallest VDS of an hv tail on group 3's
-bias line (slice 31); its script reads one bias net, so slice 1 and the clock tree are not
-covered by it (doc/bias_distribution.md). The
-track-mode offset sigma of 31 separately drawn slices on the schematic, from `make
-track-offsets`, is 0.98 mV at tt, 0.80 mV at slow_cold and 1.23 mV at fast_hot
-(doc/track_offsets.md, single bias line). The bias bench's figures are in
-doc/bias_distribution.md.
+the largest voltage across any lv terminal pair from the end of the 1 ns supply ramp, and the
+smallest VDS of an hv tail on the bias nets vbn0, vbn and vbn_clock (slices 1 and 31 and the
+clock tree). The lv pairs are held near vdd_d in steady state, but stay up to 0.52 V above it
+for a few ns after the ramp, and the divider's kit flop overshoots vdd_d by about 0.2 V at its
+clock edges (doc/failures/floating_steering_sources.md). The track-mode offset sigma of 31
+separately drawn slices on the schematic, from `make track-offsets`, is 0.98 mV at tt, 0.80 mV
+at slow_cold and 1.23 mV at fast_hot (doc/track_offsets.md, single bias line). The clocked
+offset at fast_hot is over the plan's 1.1 mV, and doc/clocked_offset.md breaks it down by
+device group. The bias bench's figures are in doc/bias_distribution.md. The blocks' short
+benches at the crossings beyond the three corners are recorded in doc/crossings.md.
 
 The model, the encoder's timing flow and the datasheet are not built yet, and their rows stand
 in `signoff/pending` with every other figure not yet met.
@@ -72,8 +83,13 @@ in `signoff/pending` with every other figure not yet met.
 Other targets: `make signoff` (every check, as CI runs it), `make stitch-check` (the record in
 two chunks against one run at tt), `make adc-mismatch` (the whole converter at tt with one
 die's mismatch, seed 1), `make track-offsets` (track-mode offsets of 31 slices at each corner,
-recorded in doc/track_offsets.md), `make tables` (sizing tables in sizing/tables), `make plot`
-(the reconstructed waveform of the last typical run), `make divider_check`, `make clock-check`.
+recorded in doc/track_offsets.md), `make offset-corners` (the offset bench's 30 samples at tt,
+slow_cold and fast_hot, recorded in doc/clocked_offset.md), `make crossings` (the blocks' short
+benches at the crossings of signoff/crossings.toml, recorded in doc/crossings.md), `make
+tables` (sizing tables in sizing/tables), `make plot` (the reconstructed waveform of the last
+typical run), `make divider_check`, `make clock-check`. The cml2cmos bench (`signoff sim
+signoff/flash_adc.toml cml2cmos --corner CORNER`) prints the converter's levels, static
+current and delay.
 
 ## Sign-off
 
@@ -125,7 +141,7 @@ slow_cold and fast_hot (schematic).
 | benches/ | ngspice decks, the whole-circuit bench and the encoder benches |
 | flashadc/ | measurement code: Euclidean reordering, sine fit, SNDR, histogram, headroom |
 | sizing/ | scripts that write the gm/ID, gm/IC and latch delay tables |
-| doc/ | design review findings, design failure notes, bias distribution, whole-circuit record, track-mode offsets |
+| doc/ | design review findings, design failure notes, bias distribution, whole-circuit record, track-mode offsets, clocked offset breakdown, crossings |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 

@@ -66,3 +66,22 @@ at slow_cold on the schematic, came no lower than 0.38 ns with three tail units,
 four and 0.33 ns with five. The lv devices are slow at that corner. An inverter driving four
 of its size took 98 ps in the same runs, and op has to slew about 0.5 V on the tail current
 before the first inverter turns.
+
+## Four tail units
+
+At the crossing of slow devices with fast passives (doc/crossings.md) the resolve bench took
+0.501 ns against the 0.5 ns row, since the lower resistances there shrink every swing. The pair
+now has four tail units. From the cml2cmos and resolve benches on the schematic:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| op_low_v | 0.245 | 0.120 | 0.250 |
+| op_high_v | 1.145 | 1.034 | 1.270 |
+| static_current_ua | 174.6 | 155.3 | 177.6 |
+| first_inverter_ua | 0.06 | 0.00 | 1.38 |
+| delay_rise_ns | 0.259 | 0.359 | 0.216 |
+| delay_fall_ns | 0.297 | 0.345 | 0.283 |
+
+The resolve bench gives 0.434 ns rising and 0.407 ns falling at slow_cold, against 0.454 and
+0.447 ns with three units. The extra unit costs about 44 uA a slice from vdd_d, 1.6 mW over 31
+slices at tt.

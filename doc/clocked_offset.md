@@ -1,0 +1,167 @@
+# Clocked offset of the comparator slice
+
+The offset of a slice is set in two steps. In track mode the preamp pair, its loads and the
+master track pair place the threshold, which doc/track_offsets.md measures from a DC sweep. At
+the rising edge of ck the master latches, and the cross-coupled pair and the latch loads add
+their own mismatch to the signal that the track pair leaves on mp and mn. The offset bench
+sees both, since it ramps the input slowly across the threshold while the slice is clocked.
+Every figure here is from the schematic slice with its estimated wire loads, driven by the
+clock branch and bias cell of benches/slice_drive.inc.
+
+## Offset at three corners
+
+`make offset-corners` runs the offset bench with the row's 30 samples at each corner. A first
+pair of fast_hot samples took 56 s with two jobs, which put the three corners near 40 minutes.
+They took 26 minutes (tt 10, slow_cold 8, fast_hot 7.5). Mean and range are over the
+offset_mv lines of the samples' run logs.
+
+| Corner | Samples with a value | Sigma (mV) | Mean (mV) | Range (mV) | Track-mode sigma (mV) | Clocked part (mV) |
+|---|---|---|---|---|---|---|
+| tt | 30 of 30 | 1.081 | +0.458 | -1.75 to +2.75 | 0.979 | 0.46 |
+| slow_cold | 30 of 30 | 0.835 | +0.400 | -1.25 to +2.00 | 0.802 | 0.23 |
+| fast_hot | 23 of 30 | 1.619 | +0.967 | -2.50 to +4.50 | 1.227 | 1.06 |
+
+- The offset_sigma row (1.5 mV at tt) is met with 1.081 mV.
+- At fast_hot 7 runs stopped with "timestep too small" (doc/failures/offset_fast_hot_stall.md),
+  so the target ends with "no sigma at fast_hot" and the sigma is over the other 23.
+- The clocked part is the root of the difference of squares between the clocked sigma and the
+  track-mode sigma from `make track-offsets` (doc/track_offsets.md). The track-mode figure
+  comes from other draws (310 offsets a corner), so the clocked part is an estimate.
+- Without mismatch the offset is +0.06 to +0.07 mV at every corner. The positive means come
+  from this draw of 30 seeds, which gives the same slices at every corner.
+
+The plan allows 1.1 mV at 85 C. The fast_hot sigma is 1.62 mV, and its clocked part is three
+times the 0.35 mV budgeted for the cross-coupled pair and loads.
+
+## Breakdown at fast_hot
+
+We measured the offset shift that each device group gives for a known change on one side and
+scaled it by the kit's mismatch sigma of that group. This takes one or two runs a group
+instead of 30 samples.
+
+- A copy of the offset deck ramps 0.125 mV a cycle over 8 mV around a centre set per run, and
+  reads the input at the two latching edges where q changes. Its resolution is 0.0625 mV, a
+  quarter of the bench's.
+- A copy of slice.spice and cml2cmos.spice carries the changes, each zero unless its run sets
+  it. The kit's mismatch is off, since these runs load the fast_hot models without their
+  mismatch sections.
+- HBT pairs: Nx of every device on one side is raised and lowered by 10%. In npn13G2, Nx scales
+  IS and the resistances in proportion and the junction capacitances nearly so, as the
+  mismatch draw's area does. The group sigma is the slope times 10% times sqrt(2/N) for N
+  devices a side.
+- Resistors: the length of one side grows by 5 or 10%, which changes the body resistance where
+  rppd's rsh, width and length mismatch act. The pair sigma comes from smm_rsh = 1.5% and
+  smm_w = smm_l = 0.01 um, which gives 2.1% for r1/r2.
+- MOS devices, the slave and the converter: a DC source in series with one gate or base. A
+  group that moved by less than one step of 0.0625 mV is given as a bound.
+
+Each run was `signoff sim sensitivity.toml offset_fine --corner fast_hot --at xnx=0.1 ...`,
+where sensitivity.toml names the copies of the slice and the deck, and every run sets all
+parameters with `--at`, the one under test to its step and the others to 0. Shifts are taken
+against the run with every step at 0, which gave +0.069 mV. The runs at tt and slow_cold below
+used the same command with their corner. The copies are not kept in the project.
+
+| Group | Devices a side | Step | Offset shift (mV) | Pair sigma | Part at fast_hot (mV) | Share of variance |
+|---|---|---|---|---|---|---|
+| preamp pair | 24 | Nx +10%, -10% | +3.125, -3.500 | 2.9% area | 0.956 | 28% |
+| master track pair | 8 | Nx +10%, -10% | +0.750, -0.812 | 5.0% area | 0.391 | 5% |
+| cross-coupled pair | 4 | Nx +10%, -10% | +1.500, -1.750 | 7.1% area | 1.149 | 41% |
+| preamp loads r1/r2 | 1 | length +5% | -1.500 | 2.1% | 0.636 | 12% |
+| common resistors r3/r4 | 1 | length +10% | +0.500 | 1.7% | 0.087 | 0.2% |
+| latch loads r5/r6 | 1 | length +10% | -3.000 | 2.3% | 0.680 | 14% |
+| slave track and latch pairs | 1 | 10 mV at a base | -0.062 and 0 | 4.4 mV | below 0.03 | 0 |
+| slave loads r7/r8 | 1 | length +10% | 0 | 1.4% | below 0.01 | 0 |
+| cml2cmos pair and followers | 1 | 20 mV at an lv gate | 0 | 7.6 mV | below 0.03 | 0 |
+| steering devices | 1 | 30 mV at both gates | 0 | 5.4 to 7.6 mV | below 0.02 | 0 |
+| preamp, master and slave tails | | 5 mV at each gate | 0 | 0.8 to 1.3 mV | below 0.02 | 0 |
+| root sum of squares | | | | | 1.81 | |
+
+The parts add to 1.81 mV against 1.62 mV from the corner run, whose 23 samples leave it about
+15% uncertain (one sigma). We checked the largest group the other way too. With the kit's
+mismatch switch off (mm_ok=0) on every slice and converter instance except the cross-coupled
+pair, the same seeds gave 0.970 mV over the 23 of 30 samples that finished (`signoff sim
+cross_only.toml offset --corner fast_hot --samples 30 -j 2`), against 1.149 mV from the
+slopes.
+
+A source in series with one side's bases overstates the clocked effect of an area draw. For
+the cross-coupled pair it gave 0.81 mV a mV (1.77 mV as a group), and for the track pair 0.375
+mV a mV (0.58 mV), where the Nx steps give about 0.53 and 0.25 mV for each mV of equal VBE. A
+larger device also has larger junction capacitances, and their charge at the latching edge
+works against its larger current. The base-source slopes were linear within one step from 1 to
+4 mV and in both signs. In the preamp the Nx steps give 6 to 8% more than VT ln(1 + d).
+
+What the figures show:
+
+- The slave, the converter, the steering devices and the tails add nothing measurable. The
+  slave's own mismatch does not reach the master's decision.
+- The preamp pair, its loads and the track pair give 1.21 mV together, already above 1.1 mV.
+  The plan gives r1/r2 no budget.
+- The cross-coupled pair and the latch loads give 1.34 mV together against 0.35 mV in the
+  plan. The preamp gain is about 2.7 (the track pair's base-source slope), but 1 mV of equal
+  VBE in the cross-coupled pair moves the threshold by 0.53 mV, so at the decision the master
+  holds only about twice the input.
+- The latch-phase terms shrink from fast_hot to slow_cold. A 10% Nx step on one side of the
+  cross-coupled pair moves the threshold by 1.50 mV at fast_hot, 0.63 mV at tt and 0.38 mV at
+  slow_cold, and 10% more length on r6 by 3.0 mV at fast_hot and 1.75 mV at tt. This is why the
+  clocked part is 1.06 mV at fast_hot and 0.23 mV at slow_cold.
+
+## Changes tried
+
+Each change is a copy of slice.spice, run with the project's offset and resolve decks:
+`signoff sim change.toml offset --corner fast_hot --samples 30 -j 2` and `signoff sim
+change.toml resolve --corner slow_cold`, where change.toml names the copy for the slice cell.
+An added instance moves the kit's draws of every later instance, so these samples are other
+slices than those of the corner run.
+
+- Cross-coupled pair of 16 devices a side instead of 4, 7.8 uA each when latched.
+- Combined: the cross-coupled pair of 16 a side, a track pair of 16 a side (7.8 uA each),
+  and r1/r2 and r5/r6 at four times their area with the same resistance (r1/r2 2u/3.68u,
+  r5/r6 2u/3.30u).
+
+| Slice | fast_hot sigma (mV) | Samples with a value | Mean (mV) | Range (mV) | From the slopes (mV) | Resolve at slow_cold (ns) |
+|---|---|---|---|---|---|---|
+| as in cells/slice.spice | 1.619 | 23 of 30 | +0.967 | -2.50 to +4.50 | 1.81 | 0.454 |
+| cross-coupled pair 16 a side | 1.008 | 23 of 30 | +0.098 | -1.25 to +2.75 | 1.44 | 0.498 |
+| cross-coupled pair 16 a side, second draw | 1.692 | 24 of 30 | +0.000 | -4.25 to +3.50 | 1.44 | |
+| combined | 1.067 | 23 of 30 | +0.315 | -1.25 to +2.00 | 1.16 | 0.512 |
+| combined, second draw | 1.371 | 25 of 30 | -0.150 | -2.75 to +3.00 | 1.16 | |
+
+The resolve row is 0.5 ns. The baseline resolve time (0.454 ns) is from `signoff sim
+signoff/flash_adc.toml resolve --corner slow_cold`. The second draws used `--seed 2`.
+
+The slope column for the 16-device pair uses its own Nx steps, +1.250 and -1.375 mV, which
+give 0.464 mV as a group, and for r5/r6 its own length step of -2.69 mV. The combined change
+uses the same two slopes. The other groups keep the slopes of the table above, with the pair
+sigma of the larger devices for the combined change.
+
+The two draws of the 16-device pair (1.01 and 1.69 mV) differ by more than 23 and 24 samples
+usually allow, and those of the combined change give 1.07 and 1.37 mV. One draw of 30 seeds,
+of which 23 to 25 finish, is too few to show 1.1 mV. Taken together, the 16-device pair gives
+1.39 mV over 47 samples (1.44 mV from the slopes) and the combined change 1.24 mV over 48
+samples (1.16 mV).
+
+- Neither change brings the fast_hot sigma to 1.1 mV.
+- The 16-device pair adds 44 ps to the resolve time at slow_cold, which leaves 2 ps to the
+  row. The combined change misses the row by 12 ps.
+
+No change of this kind reaches 1.1 mV, for these reasons:
+
+- The preamp pair alone gives 0.96 mV at fast_hot, which leaves 0.54 mV rms for every other
+  group.
+- Even the combined change leaves 0.66 mV rms from the other groups by the slopes (track pair
+  0.28, cross-coupled pair 0.46, r1/r2 0.27, r5/r6 0.26, r3/r4 0.09), and it already misses
+  the resolve row.
+- Each step in the master's device count costs resolve time (0.454, 0.498 and 0.512 ns).
+
+Going further needs the latch-phase mismatch referred through a larger signal than the
+roughly twice the input that the master holds at the decision, or a preamp pair with more
+devices a side. Neither was run.
+
+## Not run
+
+- The breakdown was made at fast_hot only, one-sided for the resistors, and without the clock
+  branch's and bias cell's mismatch, which is common to both sides of a slice.
+- The changes were run for offset at fast_hot and for resolve time at slow_cold. Their
+  hysteresis, headroom, power and preamp bandwidth were not run, nor their offset at tt and
+  slow_cold.
+- The model's DNL and INL rows, which take these offsets, are not built yet.
