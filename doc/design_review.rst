@@ -184,7 +184,7 @@ bias, and at the crossings of the specification's ranges.
        aperture from a short deck, and the input lag of the input network.
      - the adc bench prints on_worst_plateau, sampling_phase_ps (signed) and the aperture
        and lag it aimed with beside those it found; the lag agrees within 1 ps, the aperture
-       differs by 27 to 48 ps, and sndr_worst_phase stands in signoff/pending
+       differs by 25 to 45 ps, and sndr_worst_phase stands in signoff/pending
    * - C12
      - worst_phase started its grid at exactly 0, where two samples sit on a threshold, and
        reported 31.379 dB where the worst plateau is 31.392 dB (26.417 against 26.502 dB

@@ -28,10 +28,10 @@ whole-circuit figures are from the adc bench in two chunks of 32 samples (doc/wh
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| conversion_tt, conversion | ≤ 1.5 LSB | ADC_ERR | adc |
-| sndr | ≥ 28 dB | ADC_SNDR | adc |
-| power | ≤ 80 mW | ADC_POWER | adc |
-| offset_sigma | ≤ 1.5 mV | 1.08 mV (30 samples) | (0.83 mV) | (1.73 mV) | offset |
+| conversion_tt, conversion | ≤ 1.5 LSB | 0.767 | 0.791 | 0.677 | adc |
+| sndr | ≥ 28 dB | 31.97 | 30.90 | 30.52 | adc |
+| power | ≤ 80 mW | 72.34 | (62.42) | (82.61) | adc |
+| offset_sigma | ≤ 1.5 mV | 1.08 mV (30 samples) | (0.83 mV) | (1.75 mV) | offset |
 | hysteresis | ≤ 1.25 mV | +0.2 mV | +0.2 mV | +0.4 mV | hysteresis |
 | resolve_time | ≤ 0.5 ns | | 0.434 ns | | resolve |
 | hbt_vce | ≤ 1.5 V | | | 1.296 V | headroom |
@@ -46,8 +46,8 @@ except the offset figures in parentheses, which come from `make offset-corners`
 (doc/clocked_offset.md). lv_rating and lv_supply are the project's own rows, in
 signoff/flash_adc.toml. Power is a row at tt alone; the figures in parentheses are printed by
 the same bench. The records did not land on the worst plateau of the sampling grid: the
-aperture aimed with came out 27 to 48 ps short of the one the records show, so the sndr
-figures can be up to 1.6 dB above the worst phase (sndr_worst_phase in `signoff/pending`).
+aperture aimed with came out 25 to 45 ps short of the one the records show, so the sndr
+figures can be up to 1.1 dB above the worst phase (sndr_worst_phase in `signoff/pending`).
 
 Hysteresis is printed with its sign, positive where the slice keeps its previous decision. It
 is measured with the input held at the test level until the slave has latched. The bench also
@@ -101,10 +101,12 @@ SIGNOFF PASS is signed off. Rows not met yet are listed, with their figure and r
 CI (`.ci/run`) installs what it uses, builds the encoder, runs `make test` and then
 `signoff run signoff/flash_adc.toml`.
 
-One run of `.ci/run` on a clean clone, with an empty HOME, took 23 minutes on 8 cores,
-against the 45 minutes CI must stay within and the 30 it aims at. Most of it is the
-whole-circuit bench, whose three corners run their two chunks each side by side: 16, 13 and
-20 minutes of wall time at tt, slow_cold and fast_hot. The results table above comes from
+One run of `.ci/run` on a clean clone, with an empty HOME, took 20 minutes on 8 cores, shared
+with a three-job run of `make offset-corners`, against the 45 minutes CI must stay within and
+the 30 it aims at. The benches' own times put it near 25 minutes before it ran. Most of it is
+the whole-circuit bench, whose three corners run their two chunks each side by side, with
+1,024, 817 and 1,146 s of CPU a chunk (cpu_s) at tt, slow_cold and fast_hot. The specification's
+benches took 16 minutes in all and the planted fault 5. The results table above comes from
 that run, on the schematic. doc/adc_tt.png is drawn by `make plot`
 (flashadc/plot.py) from a tt record of the same codes.
 

@@ -10,28 +10,31 @@ clock branch and bias cell of benches/slice_drive.inc.
 
 ## Offset at three corners
 
-`make offset-corners` runs the offset bench with the row's 30 samples at each corner. A first
-pair of fast_hot samples took 56 s with two jobs, which put the three corners near 40 minutes.
-They took 26 minutes (tt 10, slow_cold 8, fast_hot 7.5). Mean and range are over the
-offset_mv lines of the samples' run logs.
+`make offset-corners OFFSET_JOBS=3` runs the offset bench with the row's 30 samples at each
+corner. A first pair of fast_hot samples took 56 s with two jobs at 10 ps steps, which put the
+three corners at 5 ps near 40 minutes with three jobs. They took 32 minutes on a machine shared
+with CI. Mean and range are over the offset_mv lines of the samples' run logs.
 
 | Corner | Samples with a value | Sigma (mV) | Mean (mV) | Range (mV) | Track-mode sigma (mV) | Clocked part (mV) |
 |---|---|---|---|---|---|---|
-| tt | 30 of 30 | 1.081 | +0.458 | -1.75 to +2.75 | 0.979 | 0.46 |
-| slow_cold | 30 of 30 | 0.835 | +0.400 | -1.25 to +2.00 | 0.802 | 0.23 |
-| fast_hot | 23 of 30 | 1.619 | +0.967 | -2.50 to +4.50 | 1.227 | 1.06 |
+| tt | 30 of 30 | 1.082 | +0.450 | -1.75 to +2.75 | 0.979 | 0.46 |
+| slow_cold | 30 of 30 | 0.832 | +0.392 | -1.25 to +2.00 | 0.802 | 0.22 |
+| fast_hot | 30 of 30 | 1.753 | +0.617 | -2.75 to +4.50 | 1.227 | 1.25 |
 
-- The offset_sigma row (1.5 mV at tt) is met with 1.081 mV.
-- At fast_hot 7 runs stopped with "timestep too small" (doc/failures/offset_fast_hot_stall.md),
-  so the target ends with "no sigma at fast_hot" and the sigma is over the other 23.
+- The offset_sigma row (1.5 mV at tt) is met with 1.082 mV.
 - The clocked part is the root of the difference of squares between the clocked sigma and the
   track-mode sigma from `make track-offsets` (doc/track_offsets.md). The track-mode figure
   comes from other draws (310 offsets a corner), so the clocked part is an estimate.
 - Without mismatch the offset is +0.06 to +0.07 mV at every corner. The positive means come
   from this draw of 30 seeds, which gives the same slices at every corner.
+- With 10 ps steps, 7 of the 30 fast_hot runs stopped with timestep too small and the other 23
+  gave 1.62 mV. The bench now steps at 5 ps (doc/failures/bench_stalls.md). The slice of these
+  runs has the keep-alive sinks with their cascodes and the converter's fourth tail unit. The
+  breakdown and the changes below were run before those went in, and the breakdown shows the
+  converter and the slave adding nothing measurable.
 
-The plan allows 1.1 mV at 85 C. The fast_hot sigma is 1.62 mV, and its clocked part is three
-times the 0.35 mV budgeted for the cross-coupled pair and loads.
+The plan allows 1.1 mV at 85 C. The fast_hot sigma is 1.75 mV, and its clocked part is more than
+three times the 0.35 mV budgeted for the cross-coupled pair and loads.
 
 ## Breakdown at fast_hot
 
@@ -76,8 +79,8 @@ used the same command with their corner. The copies are not kept in the project.
 | preamp, master and slave tails | | 5 mV at each gate | 0 | 0.8 to 1.3 mV | below 0.02 | 0 |
 | root sum of squares | | | | | 1.81 | |
 
-The parts add to 1.81 mV against 1.62 mV from the corner run, whose 23 samples leave it about
-15% uncertain (one sigma). We checked the largest group the other way too. With the kit's
+The parts add to 1.81 mV against 1.62 mV from the corner run at 10 ps, whose 23 samples leave
+it about 15% uncertain (one sigma), and 1.75 mV from all 30 at 5 ps. We checked the largest group the other way too. With the kit's
 mismatch switch off (mm_ok=0) on every slice and converter instance except the cross-coupled
 pair, the same seeds gave 0.970 mV over the 23 of 30 samples that finished (`signoff sim
 cross_only.toml offset --corner fast_hot --samples 30 -j 2`), against 1.149 mV from the
@@ -120,14 +123,15 @@ slices than those of the corner run.
 
 | Slice | fast_hot sigma (mV) | Samples with a value | Mean (mV) | Range (mV) | From the slopes (mV) | Resolve at slow_cold (ns) |
 |---|---|---|---|---|---|---|
-| as in cells/slice.spice | 1.619 | 23 of 30 | +0.967 | -2.50 to +4.50 | 1.81 | 0.454 |
+| before the sinks' cascodes and the fourth converter unit, 10 ps | 1.619 | 23 of 30 | +0.967 | -2.50 to +4.50 | 1.81 | 0.454 |
 | cross-coupled pair 16 a side | 1.008 | 23 of 30 | +0.098 | -1.25 to +2.75 | 1.44 | 0.498 |
 | cross-coupled pair 16 a side, second draw | 1.692 | 24 of 30 | +0.000 | -4.25 to +3.50 | 1.44 | |
 | combined | 1.067 | 23 of 30 | +0.315 | -1.25 to +2.00 | 1.16 | 0.512 |
 | combined, second draw | 1.371 | 25 of 30 | -0.150 | -2.75 to +3.00 | 1.16 | |
 
 The resolve row is 0.5 ns. The baseline resolve time (0.454 ns) is from `signoff sim
-signoff/flash_adc.toml resolve --corner slow_cold`. The second draws used `--seed 2`.
+signoff/flash_adc.toml resolve --corner slow_cold`, with the converter's three tail units of
+the time. With four it is 0.434 ns. The second draws used `--seed 2`.
 
 The slope column for the 16-device pair uses its own Nx steps, +1.250 and -1.375 mV, which
 give 0.464 mV as a group, and for r5/r6 its own length step of -2.69 mV. The combined change

@@ -6,6 +6,10 @@ samples, each its own ngspice run of 46 ns from its own settling run. The second
 continues the same sine 32 samples later, which moves its phase by 9 pi. Both chunks run side
 by side, and the bench stitches their codes in sample order before the sine fit.
 
+The runs below were made on the slice before its keep-alive sinks and neutralising capacitors
+and before the converter's fourth tail unit. With those, the adc bench in CI gives 31.966 dB,
+0.767 LSB and 72.34 mW at tt, and the README holds the figures at every corner.
+
 This holds only while no state of the converter lasts longer than the warm-up before the
 first recorded sample, about 6 ns. The bias line of the first circuit held the input of the
 last 50 samples, and a chunk that continued the record 8 ns later differed from the single

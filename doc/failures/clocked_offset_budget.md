@@ -1,6 +1,6 @@
 # Clocked offset over budget at fast_hot
 
-`make offset-corners` gave a clocked offset sigma of 1.62 mV at fast_hot (23 of 30 samples),
+`make offset-corners` gave a clocked offset sigma of 1.75 mV at fast_hot (30 samples, schematic),
 against the plan's 1.1 mV at 85 C. The offset_sigma row at tt holds with 1.08 mV.
 
 The breakdown in doc/clocked_offset.md puts 1.15 mV on the cross-coupled pair and 0.68 mV on
