@@ -232,8 +232,8 @@ bias, and at the crossings of the specification's ranges.
        prints the far-side case beside the row. A 2.1 fF cmim from each master node to the
        opposite slave collector neutralises the coupling.
      - hysteresis row at every corner, +0.2, +0.2 and +0.4 mV at tt, slow_cold and
-       fast_hot; hysteresis_far_signed_mv 0.8, 0.7 and 1.4 mV for the model
-       (doc/failures/held_hysteresis.md)
+       fast_hot. The bench prints hysteresis_far_signed_mv, 0.8, 0.7 and 1.4 mV, for the
+       model (doc/failures/held_hysteresis.md)
    * - C18
      - The emitters of each pair that its steering device has turned off float up to the
        bases, which put 1.53 V on an lv drain at fast_hot, 0.21 V over vdd_d, and 1.76 V at
@@ -242,7 +242,7 @@ bias, and at the crossings of the specification's ranges.
      - A 2 uA hv sink with its gate on vcc on each of the four emitter nodes, behind a short
        cascode, so the nodes are held before the bias is up. The headroom bench reads the lv
        pairs from 1 ns and the hv tails of all three bias nets.
-     - lv_rating row (1.65 V) met at slow_cold and fast_hot; lv_supply row (0.1 V over
+     - lv_rating row (1.65 V) met at slow_cold and fast_hot. The lv_supply row (0.1 V over
        vdd_d) stands in signoff/pending with its figures
        (doc/failures/floating_steering_sources.md)
    * - C19
@@ -254,7 +254,7 @@ bias, and at the crossings of the specification's ranges.
        the tail node, so the low level sits near 0.25 V at every corner. The delay is not
        closed. A fourth tail unit keeps resolve_time inside 0.5 ns with slow devices and fast
        passives.
-     - cml2cmos bench at every corner (op_low_v 0.245, 0.120 and 0.250 V); cml2cmos_delay
+     - cml2cmos bench at every corner (op_low_v 0.245, 0.120 and 0.250 V). cml2cmos_delay
        stands in signoff/pending (doc/failures/cml2cmos_levels.md)
    * - C20
      - The clocked offset was judged at tt only, while the DNL and INL rows at fast_hot use
@@ -265,8 +265,8 @@ bias, and at the crossings of the specification's ranges.
        28% on the preamp pair and 26% on the preamp and latch loads. A cross-coupled pair of 16
        a side gave 1.39 mV over 47 samples and took resolve_time to 0.498 ns, so the slice is
        unchanged and the fast_hot sigma stands over the plan's 1.1 mV.
-     - ``make offset-corners`` (doc/clocked_offset.md); offset_sigma row at tt; clocked_offset
-       stands in signoff/pending
+     - ``make offset-corners`` (doc/clocked_offset.md) and the offset_sigma row at tt.
+       clocked_offset stands in signoff/pending
    * - C21
      - The slice benches drove ck and ckb with ideal rail-to-rail pulses crossing at
        mid-rail, and biased the slice from an ideal line.
@@ -283,7 +283,7 @@ bias, and at the crossings of the specification's ranges.
      - Three more corners in signoff/crossings.toml: fast and hot at low supply, and passives
        against transistors both ways.
      - ``make crossings``, outside CI, recorded in doc/crossings.md. The resolve case with slow
-       devices and fast passives (0.501 ns) is mended; the slave's VBC with fast devices and
+       devices and fast passives (0.501 ns) is mended. The slave's VBC with fast devices and
        slow passives (0.214 V) stands in signoff/pending as hbt_vbc_crossing
    * - C23
      - With the real clock the offset and hysteresis benches stopped with timestep too small

@@ -34,8 +34,11 @@ step by 0.1 mV.
 
 | Slice | tt held | tt far | slow_cold held | slow_cold far | fast_hot held | fast_hot far |
 |---|---|---|---|---|---|---|
-| before | stopped | stopped | +0.8 | +1.5 | +1.6 | +3.0 |
+| before | +1.2 | +1.8 | +0.8 | +1.5 | +1.6 | +3.0 |
+| keep-alive sinks alone | | | | | +1.6 | +2.7 |
 | now | +0.2 | +0.8 | +0.2 | +0.7 | +0.4 | +1.4 |
 
-At tt and fast_hot the slice as it was stopped the bench with timestep too small
-(bench_stalls.md). Its fast_hot figures come from a copy of the bench with tran 5p, which runs.
+At tt and fast_hot the slice as it was stopped the bench with timestep too small at 10 ps
+steps (bench_stalls.md), so its figures there, and those of the sinks alone, come from the
+bench at 5 ps, which it now uses. The sinks alone leave the hysteresis where it was, so the
+capacitors are the fix.
