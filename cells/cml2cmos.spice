@@ -14,7 +14,8 @@ xrshift_n inn base_n gnd rhigh w=0.5u l=19u
 * 0.3 pF, many times the base node, so a step passes at once and the slow rest is small
 xcshift_p base_p inp cap_cmim w=14u l=14u
 xcshift_n base_n inn cap_cmim w=14u l=14u
-* cascodes with their gates on vdd_d, which keep the sense device's drain below vdd_d
+* Cascodes with their gates on vdd_d keep the sense device's drain below vdd_d. They are hv since
+* their drains sit at the slave's levels near vcc, and 1u/0.5u carries at most 12 uA each.
 xmsink_p base_p vdd_d sink gnd sg13_hv_nmos w=1u l=0.5u
 xmsink_n base_n vdd_d sink gnd sg13_hv_nmos w=1u l=0.5u
 * wide, so it takes up to 25 uA with ft near 0.25 V at fast_hot and is off at slow_cold

@@ -276,8 +276,8 @@ def measure(devices, waves, skip_s=4e-9, clocks=DEFAULT_CLOCKS.split(","), bias=
     """Figures after skip_s, the lv terminal pairs after lv_skip_s, which may reach into the start-up."""
     time = waves["time"]
     figures = []
-    if isinstance(bias, str):
-        bias = (bias,)
+    if not bias:
+        raise HeadroomError("no bias net given for the hv tails")
     lv_skip_s = skip_s if lv_skip_s is None else lv_skip_s
 
     # HBT
@@ -386,9 +386,9 @@ def main(argv=None):
             return 0
         waves = read_raw(folder / arguments.waves)
         bias = [net.strip() for net in arguments.bias.lower().split(",") if net.strip()]
-        lv_skip_ns = arguments.skip_ns if arguments.lv_skip_ns is None else arguments.lv_skip_ns
+        lv_skip_s = None if arguments.lv_skip_ns is None else arguments.lv_skip_ns * 1e-9
         figures = measure(devices, waves, arguments.skip_ns * 1e-9, clocks, bias, arguments.supply.lower(),
-                          lv_skip_ns * 1e-9)
+                          lv_skip_s)
     except HeadroomError as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1

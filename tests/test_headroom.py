@@ -201,6 +201,13 @@ def test_bias_net_with_no_tail_fails(capsys):
     assert "no sg13_hv NMOS has its gate on vbn_missing" in capsys.readouterr().err
 
 
+def test_empty_bias_list_fails(capsys):
+    status = main(["--dir", str(CASES), "--netlist", "headroom_run.sp", "--waves", "headroom_waves.raw",
+                   "--clocks", "ck,ckb", "--bias", " , "])
+    assert status == 1
+    assert "no bias net given" in capsys.readouterr().err
+
+
 # BAD INPUTS
 def copy_case(tmp_path, waves_text=None, netlist_text=None):
     for name in ("headroom_run.sp", "headroom_cells.spice", "headroom_waves.raw"):

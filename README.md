@@ -50,8 +50,8 @@ aperture aimed with came out 25 to 45 ps short of the one the records show, so t
 figures can be up to 1.1 dB above the worst phase (sndr_worst_phase in `signoff/pending`).
 
 Hysteresis is printed with its sign, positive where the slice keeps its previous decision. It
-is measured with the input held at the test level until the slave has latched. The bench also
-prints the case where the input leaves for the far side of the threshold just after the
+is measured with the input held at the test level until the slave has latched. In the same CI
+run the bench also prints the case where the input leaves for the far side of the threshold just after the
 sampling edge, as at a steep crossing: +0.8, +0.7 and +1.4 mV at tt, slow_cold and fast_hot
 (hysteresis_far_signed_mv), which the model has to carry (doc/failures/held_hysteresis.md).
 
