@@ -51,4 +51,15 @@ xmi1p x op vdd_d vdd_d sg13_lv_pmos w=4u l=0.13u
 xmi2n out x gnd gnd sg13_lv_nmos w=6u l=0.13u
 xmi2p out x vdd_d vdd_d sg13_lv_pmos w=12u l=0.13u
 
+* WIRE LOADS
+* 5 fF on each inner node until the layout is extracted
+cwbase_p base_p gnd 5f
+cwbase_n base_n gnd 5f
+cwfp fp gnd 5f
+cwfn fn gnd 5f
+cwon on gnd 5f
+cwop op gnd 5f
+cwx x gnd 5f
+cwft ft gnd 5f
+
 .ends cml2cmos

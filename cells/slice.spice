@@ -154,13 +154,14 @@ xcnn mn sn cap_cmim w=1.14u l=1.14u
 xout sp sn vbn vcc vdd_d gnd q cml2cmos
 
 * WIRE LOADS
-* estimates for a 40 um tall slice until the layout is extracted
+* Estimates for a 40 um tall slice until the layout is extracted. The master and slave nodes
+* carry 10 and 8 fF more than their own wiring needs, so that the drawn slice keeps its room.
 cwpp pp gnd 8f
 cwpn pn gnd 8f
-cwmp mp gnd 6f
-cwmn mn gnd 6f
-cwsp sp gnd 5f
-cwsn sn gnd 5f
+cwmp mp gnd 16f
+cwmn mn gnd 16f
+cwsp sp gnd 13f
+cwsn sn gnd 13f
 cwpe pe gnd 5f
 
 .ends slice
