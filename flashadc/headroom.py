@@ -1,6 +1,8 @@
 import argparse
+import fnmatch
 import itertools
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +12,7 @@ import numpy as np
 HBT_PREFIX = "npn13g2"
 LV_PREFIX = "sg13_lv_"
 HV_PREFIX = "sg13_hv_"
+NMOS_MODELS = (LV_PREFIX + "nmos", HV_PREFIX + "nmos")
 KIT_PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim"}
 GROUND = {"0", "gnd"}
 
@@ -272,8 +275,10 @@ def extreme(values, time, largest=True):
 
 
 def measure(devices, waves, skip_s=4e-9, clocks=DEFAULT_CLOCKS.split(","), bias=("vbn",), supply="vdd_d",
-            lv_skip_s=None):
-    """Figures after skip_s, the lv terminal pairs after lv_skip_s, which may reach into the start-up."""
+            lv_skip_s=None, groups=()):
+    """Figures after skip_s, the lv terminal pairs after lv_skip_s, which may reach into the start-up.
+
+    Each of groups, a (name, patterns) pair, adds the least VDS of its tails after skip_s."""
     time = waves["time"]
     figures = []
     if not bias:
@@ -353,7 +358,96 @@ def measure(devices, waves, skip_s=4e-9, clocks=DEFAULT_CLOCKS.split(","), bias=
         value, at = extreme(drain - source, time[settled], largest=False)
         vds.append(Figure("hv_tail_vds_min_v", value, device.name, "", at))
     figures.append(worst(vds, largest=False))
+
+    # TAIL GROUPS
+    for name, group_tails in group_members(devices, groups, bias).items():
+        vds = []
+        for device in group_tails:
+            drain, source = (group_voltage(waves, device.nets[key], device, name)[settled] for key in "ds")
+            value, at = extreme(drain - source, time[settled], largest=False)
+            vds.append(Figure(f"tail_vds_min_v_{name}", value, device.name, "", at))
+        figures.append(worst(vds, largest=False))
     return figures
+
+
+def group_voltage(waves, net, device, group):
+    try:
+        return voltage(waves, net, device)
+    except HeadroomError as error:
+        raise HeadroomError(f"group {group}: {error}") from None
+
+
+# TAIL GROUPS
+GROUP_NAME = re.compile(r"[a-z][a-z0-9_]*")
+
+
+def parse_group(text):
+    """A --group argument, NAME=PATTERN[,PATTERN...], as (name, patterns)."""
+    name, separator, patterns = text.lower().partition("=")
+    name = name.strip()
+    patterns = [pattern.strip() for pattern in patterns.split(",") if pattern.strip()]
+    if not separator or not GROUP_NAME.fullmatch(name):
+        raise HeadroomError(f"group {text!r} is not NAME=PATTERN[,PATTERN...] with a name of letters, digits and _")
+    if not patterns:
+        raise HeadroomError(f"group {name} has no pattern")
+    return name, patterns
+
+
+def matches(pattern, name):
+    """A pattern with a dot is a glob on the whole flattened name, one without names the last path element."""
+    if "." in pattern:
+        return fnmatch.fnmatchcase(name, pattern)
+    return fnmatch.fnmatchcase(name.rsplit(".", 1)[-1], pattern)
+
+
+def mirror_nodes(devices):
+    """Gates of NMOS diodes, tied to their drain directly or through one cascode."""
+    nmos = [device for device in devices if device.model.startswith(NMOS_MODELS)]
+    drains_by_source = {}
+    for device in nmos:
+        drains_by_source.setdefault(device.nets["s"], set()).add(device.nets["d"])
+    nodes = set()
+    for device in nmos:
+        gate, drain = device.nets["g"], device.nets["d"]
+        if device.nets["s"] != "0" or "0" in (gate, drain):
+            continue
+        if drain == gate or gate in drains_by_source.get(drain, ()):
+            nodes.add(gate)
+    return nodes
+
+
+def group_members(devices, groups, bias):
+    """The tails of each group, keyed by the group's name in the order given.
+
+    A device of a group counts as a tail when it is an lv or hv NMOS with its source on ground
+    and its gate on a bias net or a mirror node, and is neither a diode nor a gate with its drain
+    on ground. In the clock tree this keeps the input, branch, follower and converter tails on
+    the bias line and leaves out the inverters, dummy gates and divider devices on clock or
+    logic nodes. In the bias block it keeps the master and the first step, whose gate is the
+    cascoded diode's node ibias, and leaves out the group diodes, whose VDS is their own VGS,
+    the cascodes and the PMOS feeds. Named devices such as the slice's tails are held to the
+    same rule, so a name that points at a steering device or a diode fails.
+    """
+    mirrors = mirror_nodes(devices)
+    members = {}
+    for name, patterns in groups:
+        if name in members:
+            raise HeadroomError(f"group {name} is given twice")
+        matched = []
+        for pattern in patterns:
+            found = [device for device in devices if matches(pattern, device.name)]
+            if not found:
+                raise HeadroomError(f"group {name}: no device matches {pattern}")
+            matched += [device for device in found if device not in matched]
+        tails = [device for device in matched
+                 if device.model.startswith(NMOS_MODELS) and device.nets["s"] == "0"
+                 and device.nets["d"] not in ("0", device.nets["g"])
+                 and (device.nets["g"] in bias or device.nets["g"] in mirrors)]
+        if not tails:
+            raise HeadroomError(f"group {name}: none of its {len(matched)} devices is an NMOS tail with its "
+                                f"source on ground and its gate on a bias net or a mirror node")
+        members[name] = tails
+    return members
 
 
 def save_lines(devices, extra=()):
@@ -362,8 +456,20 @@ def save_lines(devices, extra=()):
 
 
 # COMMAND LINE
+GROUP_HELP = """\
+least VDS of a group of tails, printed as tail_vds_min_v_NAME. Give one option a group.
+A PATTERN with a dot is a glob on the whole flattened device name (xclock.* is every
+device below xclock, * reaching across dots). A PATTERN without a dot is a glob on the
+last path element alone (xmpre is the preamp tail of every slice). Every pattern must
+match a device. Of the matched devices, the tails are the lv and hv NMOS with their
+source on ground and their gate on a --bias net or a mirror node (the gate of an NMOS
+diode, direct or through one cascode), diodes left out. A group without a tail fails."""
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m flashadc.headroom")
+    parser = argparse.ArgumentParser(prog="python3 -m flashadc.headroom",
+                                     formatter_class=argparse.RawDescriptionHelpFormatter,
+                                     epilog="--group NAME=PATTERN[,PATTERN...]\n" + GROUP_HELP)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--netlist", default="run.sp")
     parser.add_argument("--waves", default="headroom.raw")
@@ -372,6 +478,8 @@ def main(argv=None):
     parser.add_argument("--clocks", default=DEFAULT_CLOCKS)
     parser.add_argument("--bias", default="vbn", help="bias nets of the hv tails, separated by commas")
     parser.add_argument("--supply", default="vdd_d")
+    parser.add_argument("--group", action="append", default=[], metavar="NAME=PATTERN[,PATTERN...]",
+                        help="a group of tails, see below")
     parser.add_argument("--save-list", action="store_true", help="print the .save lines the figures need")
     arguments = parser.parse_args(argv)
 
@@ -379,16 +487,18 @@ def main(argv=None):
         if not arguments.dir:
             raise HeadroomError("no run folder: give --dir or set SIGNOFF_DIR")
         folder = Path(arguments.dir)
+        groups = [parse_group(text) for text in arguments.group]
         clocks = [net.strip() for net in arguments.clocks.lower().split(",") if net.strip()]
+        bias = [net.strip() for net in arguments.bias.lower().split(",") if net.strip()]
         devices = flatten(folder / arguments.netlist)
         if arguments.save_list:
+            group_members(devices, groups, bias)
             print("\n".join(save_lines(devices, [arguments.supply])))
             return 0
         waves = read_raw(folder / arguments.waves)
-        bias = [net.strip() for net in arguments.bias.lower().split(",") if net.strip()]
         lv_skip_s = None if arguments.lv_skip_ns is None else arguments.lv_skip_ns * 1e-9
         figures = measure(devices, waves, arguments.skip_ns * 1e-9, clocks, bias, arguments.supply.lower(),
-                          lv_skip_s)
+                          lv_skip_s, groups)
     except HeadroomError as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1

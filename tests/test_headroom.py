@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from flashadc.headroom import HeadroomError, flatten, main, measure, read_raw
+from flashadc.headroom import HeadroomError, flatten, group_members, main, measure, mirror_nodes, read_raw
 
 SOURCES = Path(__file__).parent / "cases"
 
@@ -32,6 +32,21 @@ NODES = {
     "xs2.t": [0.3, 0.35, 0.3, 0.3, 0.3, 0.15, 0.3],
     "xs2.o": [1.2, 1.25, 1.2, 1.2, 1.2, 0, 0],
     "xs2.x": [0, -0.1, 0, 0, 0, 1.2, 1.2],
+    # reference and converter of the group case
+    "iref": [0.7] * 7,
+    "fp": [0.8] * 7,
+    "fn": [0.75] * 7,
+    "xref.master": [0.3, 0.05, 0.2, 0.12, 0.14, 0.2, 0.25],
+    "xref.cascode": [1.05] * 7,
+    "xref.step": [0.3, 0.3, 0.4, 0.35, 0.3, 0.24, 0.3],
+    "xref.ptop": [1.0] * 7,
+    "xref.line": [0.6, 0.6, 0.6, 0.06, 0.6, 0.6, 0.6],
+    "xref.sink": [0.5, 0.5, 0.5, 0.5, 0.03, 0.5, 0.5],
+    "xref.drive": [1.2] * 7,
+    "xfront.xconv.nbias": [0.5] * 7,
+    "xfront.xconv.ft": [0.3, 0.1, 0.33, 0.3, 0.27, 0.29, 0.35],
+    "xfront.xconv.on": [0.9] * 7,
+    "xfront.xconv.op": [0.85] * 7,
 }
 
 
@@ -206,6 +221,174 @@ def test_empty_bias_list_fails(capsys):
                    "--clocks", "ck,ckb", "--bias", " , "])
     assert status == 1
     assert "no bias net given" in capsys.readouterr().err
+
+
+# TAIL GROUPS
+# least VDS after 4 ns, worst device and its time in the group case
+GROUPS = {
+    "stage": ("xmtail", 0.15, "xs2.xmtail", 7.0),
+    "converter": ("xmconvert_tail", 0.27, "xfront.xconv.xmconvert_tail", 6.0),
+    "reference": ("xref.*", 0.12, "xref.xmaster", 5.0),
+}
+
+
+def run_groups(capsys, groups, netlist="headroom_groups.sp", folder=CASES, extra=()):
+    arguments = ["--dir", str(folder), "--netlist", netlist, "--waves", "headroom_waves.raw", "--clocks", "ck,ckb"]
+    for group in groups:
+        arguments += ["--group", group]
+    status = main(arguments + list(extra))
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def worst_line(out, figure):
+    return next(line for line in out.splitlines() if line.startswith(f"# {figure} worst "))
+
+
+def test_group_tails():
+    devices = flatten(CASES / "headroom_groups.sp")
+    groups = [(name, [pattern]) for name, (pattern, *_) in GROUPS.items()]
+    members = group_members(devices, groups, ["vbn"])
+    assert list(members) == ["stage", "converter", "reference"]
+    assert [device.name for device in members["stage"]] == ["xs1.xmtail", "xs2.xmtail"]
+    assert [device.name for device in members["converter"]] == ["xfront.xconv.xmconvert_tail"]
+    # the diode, the gate on vcc, the cascodes, the PMOS, the inverter and the dummy gate are left out
+    assert [device.name for device in members["reference"]] == ["xref.xmaster", "xref.xstep"]
+
+
+def test_mirror_nodes():
+    nodes = mirror_nodes(flatten(CASES / "headroom_groups.sp"))
+    assert nodes == {"ibias", "iref", "xref.line", "xfront.xconv.nbias"}
+
+
+@pytest.mark.parametrize("netlist", ["headroom_groups.sp", "headroom_run.sp", "headroom_run_reversed.sp"])
+def test_group_figures_and_worst_devices(capsys, netlist):
+    groups = GROUPS if netlist == "headroom_groups.sp" else {"stage": GROUPS["stage"]}
+    status, out, err = run_groups(capsys, [f"{name}={pattern}" for name, (pattern, *_) in groups.items()],
+                                  netlist)
+    assert status == 0, err
+    values = figures_of(out)
+    assert set(values) == set(EXPECTED) | {f"tail_vds_min_v_{name}" for name in groups}
+    for name, (_, value, device, time_ns) in groups.items():
+        figure = f"tail_vds_min_v_{name}"
+        assert values[figure] == pytest.approx(value, abs=1e-9)
+        assert worst_line(out, figure) == f"# {figure} worst {device} at {time_ns:.3f} ns"
+    # the figures in the order the groups are given, after the other figures
+    names = [line.split(" = ")[0] for line in out.splitlines() if not line.startswith("#")]
+    assert names[-len(groups):] == [f"tail_vds_min_v_{name}" for name in groups]
+
+
+def test_other_figures_keep_their_values_with_groups(capsys):
+    status, out, err = run_groups(capsys, ["stage=xmtail"], "headroom_run.sp")
+    assert status == 0, err
+    values = figures_of(out)
+    for name, (value, device, _) in EXPECTED.items():
+        assert values[name] == pytest.approx(value, abs=1e-9)
+        assert worst_line(out, name).startswith(f"# {name} worst {device} ")
+
+
+@pytest.mark.parametrize("order", [["first=xs1.xmtail", "second=xs2.xmtail"],
+                                   ["second=xs2.xmtail", "first=xs1.xmtail"]])
+def test_two_groups_in_both_orders(capsys, order):
+    status, out, err = run_groups(capsys, order)
+    assert status == 0, err
+    values = figures_of(out)
+    assert values["tail_vds_min_v_first"] == pytest.approx(0.2, abs=1e-9)
+    assert values["tail_vds_min_v_second"] == pytest.approx(0.15, abs=1e-9)
+    assert worst_line(out, "tail_vds_min_v_first") == "# tail_vds_min_v_first worst xs1.xmtail at 8.000 ns"
+    assert worst_line(out, "tail_vds_min_v_second") == "# tail_vds_min_v_second worst xs2.xmtail at 7.000 ns"
+
+
+def test_worst_of_a_group_in_both_device_orders():
+    devices = flatten(CASES / "headroom_groups.sp")
+    waves = read_raw(WAVES)
+    groups = [("stage", ["xmtail"]), ("reference", ["xref.*"])]
+    for order in (devices, devices[::-1]):
+        figures = {figure.name: figure for figure in measure(order, waves, 4e-9, ["ck", "ckb"], groups=groups)}
+        assert (figures["tail_vds_min_v_stage"].device, figures["tail_vds_min_v_stage"].value) == \
+            ("xs2.xmtail", pytest.approx(0.15))
+        assert (figures["tail_vds_min_v_reference"].device, figures["tail_vds_min_v_reference"].value) == \
+            ("xref.xmaster", pytest.approx(0.12))
+
+
+def test_groups_share_the_start_up_of_the_hv_tails():
+    devices = flatten(CASES / "headroom_groups.sp")
+    waves = read_raw(WAVES)
+    groups = [("converter", ["xmconvert_tail"]), ("reference", ["xref.*"])]
+    figures = {figure.name: figure for figure in measure(devices, waves, 0, ["ck", "ckb"], groups=groups)}
+    # at 2 ns the converter's tail has 0.1 V and the reference's master 0.05 V
+    assert figures["tail_vds_min_v_converter"].value == pytest.approx(0.1)
+    assert figures["tail_vds_min_v_converter"].time == pytest.approx(2e-9)
+    assert figures["tail_vds_min_v_reference"].value == pytest.approx(0.05)
+    assert figures["tail_vds_min_v_reference"].time == pytest.approx(2e-9)
+
+
+def test_pattern_without_dot_covers_the_last_element(capsys):
+    status, out, err = run_groups(capsys, ["tails=xm*tail", "converter=*convert*"])
+    assert status == 0, err
+    assert figures_of(out)["tail_vds_min_v_tails"] == pytest.approx(0.15, abs=1e-9)
+    assert worst_line(out, "tail_vds_min_v_tails").startswith("# tail_vds_min_v_tails worst xs2.xmtail ")
+    assert figures_of(out)["tail_vds_min_v_converter"] == pytest.approx(0.27, abs=1e-9)
+
+
+def test_dotted_pattern_covers_the_whole_name(capsys):
+    status, out, err = run_groups(capsys, ["converter=xfront.*.xmconvert_tail", "whole=xfront.*"])
+    assert status == 0, err
+    assert figures_of(out)["tail_vds_min_v_converter"] == pytest.approx(0.27, abs=1e-9)
+    assert figures_of(out)["tail_vds_min_v_whole"] == pytest.approx(0.27, abs=1e-9)
+    # xconv is not at the top, so a glob starting there matches nothing
+    status, _, err = run_groups(capsys, ["converter=xconv.*"])
+    assert status == 1
+    assert "group converter: no device matches xconv.*" in err
+
+
+@pytest.mark.parametrize("group, message", [
+    ("missing=xmnothing", "group missing: no device matches xmnothing"),
+    ("stage=xmtail,xmtial", "group stage: no device matches xmtial"),
+    ("partial=tail", "group partial: no device matches tail"),
+    ("steering=xmsw", "group steering: none of its 2 devices is an NMOS tail"),
+    ("diode=xdiode", "group diode: none of its 1 devices is an NMOS tail"),
+    ("dummy=xdummy", "group dummy: none of its 1 devices is an NMOS tail"),
+])
+def test_group_without_tails_fails(capsys, group, message):
+    status, out, err = run_groups(capsys, [group])
+    assert status == 1
+    assert message in err
+    assert out == ""
+
+
+@pytest.mark.parametrize("groups, message", [
+    (["stage"], "is not NAME=PATTERN"),
+    (["=xmtail"], "is not NAME=PATTERN"),
+    (["stage tail=xmtail"], "is not NAME=PATTERN"),
+    (["stage= , "], "group stage has no pattern"),
+    (["stage=xmtail", "stage=xref.*"], "group stage is given twice"),
+])
+def test_garbled_group_fails(capsys, groups, message):
+    status, _, err = run_groups(capsys, groups)
+    assert status == 1
+    assert message in err
+
+
+def test_save_list_checks_the_groups(capsys):
+    status, out, err = run_groups(capsys, ["stage=xmtail"], extra=["--save-list"])
+    assert status == 0, err
+    saved = " ".join(out.splitlines())
+    assert all(f"v({node})" in saved for node in ("xs1.t", "xs2.t", "xref.master", "xfront.xconv.ft"))
+    status, out, err = run_groups(capsys, ["stage=xmtial"], extra=["--save-list"])
+    assert status == 1
+    assert "group stage: no device matches xmtial" in err
+    assert out == ""
+
+
+def test_group_with_missing_waveform_fails(capsys, tmp_path):
+    for name in ("headroom_groups.sp", "headroom_cells.spice", "headroom_group_cells.spice"):
+        (tmp_path / name).write_text((CASES / name).read_text())
+    (tmp_path / "headroom_waves.raw").write_text(WAVES.read_text().replace("v(xref.master)", "v(xref.mast)"))
+    status, out, err = run_groups(capsys, ["stage=xmtail", "reference=xref.*"], folder=tmp_path)
+    assert status == 1
+    assert "group reference: node xref.master of xref.xmaster is missing from the waveforms" in err
+    assert out == ""
 
 
 # BAD INPUTS

@@ -61,7 +61,10 @@ draws nothing from vdd_d; its power comes with the encoder's flow.
 The headroom bench also prints the largest VGS of an lv steering device while its gate is low,
 the largest voltage across any lv terminal pair from the end of the 1 ns supply ramp, and the
 smallest VDS of an hv tail on the bias nets vbn0, vbn and vbn_clock (slices 1 and 31 and the
-clock tree). The lv pairs are held near vdd_d in steady state, but stay up to 0.52 V above it
+clock tree). Beside it, the least VDS of each tail group named in the bench's post line is
+printed as tail_vds_min_v_NAME. At slow_cold the master, slave, converter, clock tree and bias
+groups are under the plan's 0.2 V, and at fast_hot the converter's tail is (doc/tail_headroom.md).
+The lv pairs are held near vdd_d in steady state, but stay up to 0.52 V above it
 for a few ns after the ramp, and the divider's kit flop overshoots vdd_d by about 0.2 V at its
 clock edges (doc/failures/floating_steering_sources.md). The track-mode offset sigma of 31
 separately drawn slices on the schematic, from `make track-offsets`, is 0.98 mV at tt, 0.80 mV
@@ -143,7 +146,7 @@ slow_cold and fast_hot (schematic).
 | benches/ | ngspice decks, the whole-circuit bench and the encoder benches |
 | flashadc/ | measurement code: Euclidean reordering, sine fit, SNDR, histogram, headroom |
 | sizing/ | scripts that write the gm/ID, gm/IC and latch delay tables |
-| doc/ | design review findings, design failure notes, bias distribution, whole-circuit record, track-mode offsets, clocked offset breakdown, crossings |
+| doc/ | design review findings, design failure notes, bias distribution, whole-circuit record, track-mode offsets, clocked offset breakdown, crossings, tail headroom |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 
