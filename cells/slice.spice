@@ -5,18 +5,19 @@
 xrseg rlo rhi gnd rppd w=40u l=0.5u
 
 * PREAMP
-* 24 separate Nx=1 devices a side, since the kit draws one 10% area mismatch per instance
-* and copies made with m share it; 4.4 mV/sqrt(24) = 0.9 mV at 85 C. At 8.3 uA each the gm/IC
-* table gives 37.7 /V and fT 10.8 GHz at tt, 31.3 /V at fast_hot and VBE 0.785 V at slow_cold.
-xqa1  pn vin pe gnd npn13G2 Nx=1
-xqa2  pn vin pe gnd npn13G2 Nx=1
-xqa3  pn vin pe gnd npn13G2 Nx=1
-xqa4  pn vin pe gnd npn13G2 Nx=1
-xqa5  pn vin pe gnd npn13G2 Nx=1
-xqa6  pn vin pe gnd npn13G2 Nx=1
-xqa7  pn vin pe gnd npn13G2 Nx=1
-xqa8  pn vin pe gnd npn13G2 Nx=1
-xqa9  pn vin pe gnd npn13G2 Nx=1
+* 36 separate Nx=1 devices a side, since the kit draws one 10% area mismatch per instance
+* and copies made with m share it; 0.74 mV at 85 C. More devices load pp and pn and slow their
+* recovery from a full-scale decision, which showed as held hysteresis at slow_cold (1.5 mV with
+* 48 a side, doc/clocked_offset.md). 5.6 uA each.
+xqa1 pn vin pe gnd npn13G2 Nx=1
+xqa2 pn vin pe gnd npn13G2 Nx=1
+xqa3 pn vin pe gnd npn13G2 Nx=1
+xqa4 pn vin pe gnd npn13G2 Nx=1
+xqa5 pn vin pe gnd npn13G2 Nx=1
+xqa6 pn vin pe gnd npn13G2 Nx=1
+xqa7 pn vin pe gnd npn13G2 Nx=1
+xqa8 pn vin pe gnd npn13G2 Nx=1
+xqa9 pn vin pe gnd npn13G2 Nx=1
 xqa10 pn vin pe gnd npn13G2 Nx=1
 xqa11 pn vin pe gnd npn13G2 Nx=1
 xqa12 pn vin pe gnd npn13G2 Nx=1
@@ -32,15 +33,27 @@ xqa21 pn vin pe gnd npn13G2 Nx=1
 xqa22 pn vin pe gnd npn13G2 Nx=1
 xqa23 pn vin pe gnd npn13G2 Nx=1
 xqa24 pn vin pe gnd npn13G2 Nx=1
-xqb1  pp rhi pe gnd npn13G2 Nx=1
-xqb2  pp rhi pe gnd npn13G2 Nx=1
-xqb3  pp rhi pe gnd npn13G2 Nx=1
-xqb4  pp rhi pe gnd npn13G2 Nx=1
-xqb5  pp rhi pe gnd npn13G2 Nx=1
-xqb6  pp rhi pe gnd npn13G2 Nx=1
-xqb7  pp rhi pe gnd npn13G2 Nx=1
-xqb8  pp rhi pe gnd npn13G2 Nx=1
-xqb9  pp rhi pe gnd npn13G2 Nx=1
+xqa25 pn vin pe gnd npn13G2 Nx=1
+xqa26 pn vin pe gnd npn13G2 Nx=1
+xqa27 pn vin pe gnd npn13G2 Nx=1
+xqa28 pn vin pe gnd npn13G2 Nx=1
+xqa29 pn vin pe gnd npn13G2 Nx=1
+xqa30 pn vin pe gnd npn13G2 Nx=1
+xqa31 pn vin pe gnd npn13G2 Nx=1
+xqa32 pn vin pe gnd npn13G2 Nx=1
+xqa33 pn vin pe gnd npn13G2 Nx=1
+xqa34 pn vin pe gnd npn13G2 Nx=1
+xqa35 pn vin pe gnd npn13G2 Nx=1
+xqa36 pn vin pe gnd npn13G2 Nx=1
+xqb1 pp rhi pe gnd npn13G2 Nx=1
+xqb2 pp rhi pe gnd npn13G2 Nx=1
+xqb3 pp rhi pe gnd npn13G2 Nx=1
+xqb4 pp rhi pe gnd npn13G2 Nx=1
+xqb5 pp rhi pe gnd npn13G2 Nx=1
+xqb6 pp rhi pe gnd npn13G2 Nx=1
+xqb7 pp rhi pe gnd npn13G2 Nx=1
+xqb8 pp rhi pe gnd npn13G2 Nx=1
+xqb9 pp rhi pe gnd npn13G2 Nx=1
 xqb10 pp rhi pe gnd npn13G2 Nx=1
 xqb11 pp rhi pe gnd npn13G2 Nx=1
 xqb12 pp rhi pe gnd npn13G2 Nx=1
@@ -56,12 +69,25 @@ xqb21 pp rhi pe gnd npn13G2 Nx=1
 xqb22 pp rhi pe gnd npn13G2 Nx=1
 xqb23 pp rhi pe gnd npn13G2 Nx=1
 xqb24 pp rhi pe gnd npn13G2 Nx=1
+xqb25 pp rhi pe gnd npn13G2 Nx=1
+xqb26 pp rhi pe gnd npn13G2 Nx=1
+xqb27 pp rhi pe gnd npn13G2 Nx=1
+xqb28 pp rhi pe gnd npn13G2 Nx=1
+xqb29 pp rhi pe gnd npn13G2 Nx=1
+xqb30 pp rhi pe gnd npn13G2 Nx=1
+xqb31 pp rhi pe gnd npn13G2 Nx=1
+xqb32 pp rhi pe gnd npn13G2 Nx=1
+xqb33 pp rhi pe gnd npn13G2 Nx=1
+xqb34 pp rhi pe gnd npn13G2 Nx=1
+xqb35 pp rhi pe gnd npn13G2 Nx=1
+xqb36 pp rhi pe gnd npn13G2 Nx=1
 * tail 0.4 mA, eight bias units; 2.4 uA/um sits at a VDS(sat) near 0.15 V in the gm/ID table
 xmpre pe vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=8
 
-* own loads, 510 ohm, with the common resistor 570 ohm for a gain near 3.4 at 85 C
-xr1 cp pp gnd rppd w=1u l=1.71u
-xr2 cn pn gnd rppd w=1u l=1.71u
+* own loads, 510 ohm, with the common resistor 570 ohm for a gain near 3.4 at 85 C; 4u wide
+* for a pair mismatch near 0.55%, since a load mismatch enters the input as its share of VT
+xr1 cp pp gnd rppd w=4u l=7.59u
+xr2 cn pn gnd rppd w=4u l=7.59u
 
 * COMMON RESISTORS
 * Shared by the preamp and the master latch. A full-scale input puts the whole preamp current
@@ -73,8 +99,7 @@ xr4 vcc cn gnd rppd w=4u l=0.66u
 * MASTER LATCH
 * The track device on pp has its collector on mn, which hangs from cp, so the latch
 * current feeds back negatively into the preamp node that drives it.
-* track pair, 8 separate devices a side for 0.45 mV over the preamp gain, 16 uA and fT 22 GHz
-* each in the gm/IC table
+* track pair, 12 separate devices a side for 0.38 mV over the preamp gain at fast_hot, 8 uA each
 xqt1 mn pp te gnd npn13G2 Nx=1
 xqt2 mn pp te gnd npn13G2 Nx=1
 xqt3 mn pp te gnd npn13G2 Nx=1
@@ -83,6 +108,10 @@ xqt5 mn pp te gnd npn13G2 Nx=1
 xqt6 mn pp te gnd npn13G2 Nx=1
 xqt7 mn pp te gnd npn13G2 Nx=1
 xqt8 mn pp te gnd npn13G2 Nx=1
+xqt9 mn pp te gnd npn13G2 Nx=1
+xqt10 mn pp te gnd npn13G2 Nx=1
+xqt11 mn pp te gnd npn13G2 Nx=1
+xqt12 mn pp te gnd npn13G2 Nx=1
 xqu1 mp pn te gnd npn13G2 Nx=1
 xqu2 mp pn te gnd npn13G2 Nx=1
 xqu3 mp pn te gnd npn13G2 Nx=1
@@ -91,24 +120,52 @@ xqu5 mp pn te gnd npn13G2 Nx=1
 xqu6 mp pn te gnd npn13G2 Nx=1
 xqu7 mp pn te gnd npn13G2 Nx=1
 xqu8 mp pn te gnd npn13G2 Nx=1
-* cross-coupled pair, 4 a side, 31 uA each when latched (gm/IC table: fT 37 GHz, 1.07 mS)
+xqu9 mp pn te gnd npn13G2 Nx=1
+xqu10 mp pn te gnd npn13G2 Nx=1
+xqu11 mp pn te gnd npn13G2 Nx=1
+xqu12 mp pn te gnd npn13G2 Nx=1
+* cross-coupled pair, 8 a side for 0.53 mV at fast_hot, 16 uA each when latched. Each device
+* also loads mp and mn, which slows the master's recovery in track.
 xqx1 mn mp le gnd npn13G2 Nx=1
 xqx2 mn mp le gnd npn13G2 Nx=1
 xqx3 mn mp le gnd npn13G2 Nx=1
 xqx4 mn mp le gnd npn13G2 Nx=1
+xqx5 mn mp le gnd npn13G2 Nx=1
+xqx6 mn mp le gnd npn13G2 Nx=1
+xqx7 mn mp le gnd npn13G2 Nx=1
+xqx8 mn mp le gnd npn13G2 Nx=1
 xqy1 mp mn le gnd npn13G2 Nx=1
 xqy2 mp mn le gnd npn13G2 Nx=1
 xqy3 mp mn le gnd npn13G2 Nx=1
 xqy4 mp mn le gnd npn13G2 Nx=1
+xqy5 mp mn le gnd npn13G2 Nx=1
+xqy6 mp mn le gnd npn13G2 Nx=1
+xqy7 mp mn le gnd npn13G2 Nx=1
+xqy8 mp mn le gnd npn13G2 Nx=1
 * latch loads to the common nodes, 520 ohm in all for a 0.13 V swing, which leaves room for
-* the preamp current that an opposite input pushes through the common resistor while latched
-xr5 cn mp gnd rppd w=1u l=1.52u
-xr6 cp mn gnd rppd w=1u l=1.52u
+* the preamp current that an opposite input pushes through the common resistor while latched;
+* 4u wide like the preamp loads
+xr5 cn mp gnd rppd w=4u l=6.86u
+xr6 cp mn gnd rppd w=4u l=6.86u
 * clock steering, lv, switched rail to rail; 4u keeps the source above 0.2 V at slow_cold
 xmtrk te ckb mt gnd sg13_lv_nmos w=4u l=0.13u
 xmlat le ck mt gnd sg13_lv_nmos w=4u l=0.13u
-* tail 0.25 mA, five bias units
-xmmas mt vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=5
+* tail 0.2 mA, four bias units
+xmmas mt vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=4
+
+* LATCH BIAS
+* The cross-coupled pair carries about 25 uA a side through the track phase from a resistor on
+* le. It is then already conducting at the sampling edge and takes over before the master's
+* signal decays, and its positive feedback raises the master's gain in track. With le idle at
+* the keep-alive level the master held about twice the input when the latch engaged at
+* fast_hot, and the cross-coupled pair's mismatch set most of the offset.
+* The current follows le, which sits higher at fast_hot, where the latch needs it most, than
+* at slow_cold, where the feedback slows the master's recovery most (doc/clocked_offset.md).
+* 0.5u/35u, 18 kohm, about 60 uA at fast_hot and 40 uA at slow_cold
+xrlatch_keep le gnd gnd rppd w=0.5u l=35u
+* ck's rising edge lifted le through the latch steering device's overlap by about 0.13 V before
+* the latch engaged. A cmim from le to ckb takes that charge back as ckb falls. 4 fF
+xclatch le ckb cap_cmim w=1.6u l=1.6u
 
 * SLAVE LATCH
 * own loads, 1 kohm at 0.15 mA for a 0.15 V swing; the track pair is the master's only load
@@ -146,9 +203,9 @@ xmkeep_slave_latch_cascode sl vcc keep_slave_latch gnd sg13_hv_nmos w=0.3u l=0.4
 * and its collapse couples into the master through each track device's base-collector
 * capacitance. A capacitor from each master node to the opposite slave collector carries the
 * same charge with the other sign.
-* the least cmim, 2.1 fF
-xcnp mp sp cap_cmim w=1.14u l=1.14u
-xcnn mn sn cap_cmim w=1.14u l=1.14u
+* 4 fF, centred on the held hysteresis of the three corners (doc/neutraliser_window.md)
+xcnp mp sp cap_cmim w=1.6u l=1.6u
+xcnn mn sn cap_cmim w=1.6u l=1.6u
 
 * OUTPUT
 xout sp sn vbn vcc vdd_d gnd q cml2cmos
