@@ -154,14 +154,14 @@ xmlat le ck mt gnd sg13_lv_nmos w=4u l=0.13u
 xmmas mt vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=4
 
 * LATCH BIAS
-* The cross-coupled pair carries about 25 uA a side through the track phase from a resistor on
-* le. It is then already conducting at the sampling edge and takes over before the master's
-* signal decays, and its positive feedback raises the master's gain in track. With le idle at
-* the keep-alive level the master held about twice the input when the latch engaged at
-* fast_hot, and the cross-coupled pair's mismatch set most of the offset.
-* The current follows le, which sits higher at fast_hot, where the latch needs it most, than
-* at slow_cold, where the feedback slows the master's recovery most (doc/clocked_offset.md).
-* 0.5u/35u, 18 kohm, about 60 uA at fast_hot and 40 uA at slow_cold
+* A resistor on le keeps the cross-coupled pair conducting through the track phase, about
+* 28 uA a side at tt. The pair is then already on at the sampling edge and takes over before
+* the master's signal decays, and its positive feedback raises the master's gain in track. With
+* le idle at the keep-alive level the master held about twice the input when the latch engaged
+* at fast_hot, and the cross-coupled pair's mismatch set most of the offset. The current
+* follows le, which sits higher at fast_hot, where the latch needs it most, than at slow_cold,
+* where the feedback slows the master's recovery most (doc/clocked_offset.md).
+* 0.5u/35u, 18 kohm, 73 uA at fast_hot, 57 uA at tt and 44 uA at slow_cold
 xrlatch_keep le gnd gnd rppd w=0.5u l=35u
 * ck's rising edge lifted le through the latch steering device's overlap by about 0.13 V before
 * the latch engaged. A cmim from le to ckb takes that charge back as ckb falls. 4 fF
