@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG = signoff/flash_adc.toml
 ENCODER_RTL = rtl/encoder.sv rtl/encoder_demux.sv rtl/encoder_bubble.sv rtl/encoder_gray.sv rtl/encoder_binary.sv
 
-.PHONY: all test typical stitch-check adc-mismatch signoff plot tables track-offsets offset-corners encoder_bench encoder_reset encoder_cosim_check divider_check clock-check crossings clean
+.PHONY: all test typical stitch-check adc-mismatch signoff plot tables track-offsets offset-corners encoder_bench encoder_reset encoder_cosim_check divider_check clock-check crossings metastability clean
 
 all: build/encoder.vvp
 
@@ -91,6 +91,12 @@ offset-corners:
 	  grep -E '^row offset_sigma, .*: [0-9.]+ mV' $(OFFSET_OUT)/$$corner.log | grep -q -v 'not measured' \
 	    || { echo "offset-corners: no sigma at $$corner, see $(OFFSET_OUT)/$$corner.log"; exit 1; }; \
 	done
+
+# METASTABILITY
+# Resolve time against overdrive from the slice's balance point at slow_cold, with its fit and the
+# rate of undecided comparisons at the demux capture (doc/metastability.md). It takes about 35 minutes.
+metastability:
+	signoff sim $(CONFIG) metastability --corner slow_cold --out build/metastability
 
 # DIVIDER
 # The deck holds no models, so each corner folder gets the kit's .spiceinit and a corner file.

@@ -87,9 +87,10 @@ recorded in doc/track_offsets.md), `make offset-corners` (the offset bench's 30 
 slow_cold and fast_hot, recorded in doc/clocked_offset.md), `make crossings` (the blocks' short
 benches at the crossings of signoff/crossings.toml, recorded in doc/crossings.md), `make
 tables` (sizing tables in sizing/tables), `make plot` (the reconstructed waveform of the last
-typical run), `make divider_check`, `make clock-check`. The cml2cmos bench (`signoff sim
-signoff/flash_adc.toml cml2cmos --corner CORNER`) prints the converter's levels, static
-current and delay.
+typical run), `make divider_check`, `make clock-check`, `make metastability` (resolve time
+against overdrive from the slice's balance point at slow_cold, recorded in doc/metastability.md).
+The cml2cmos bench (`signoff sim signoff/flash_adc.toml cml2cmos --corner CORNER`) prints the
+converter's levels, static current and delay.
 
 ## Sign-off
 
