@@ -91,11 +91,17 @@ foreach side 1 -1
     let master = $side*(v(xdut.mp) - v(xdut.mn))
     meas tran edge_at when v(ck1)=$&half rise=1 from=23.3n
     meas tran q_at when v(q)=$&settled cross=1 from=23.3n
-    meas tran master_at when master=60m cross=1 from=23.3n
     let resolve_ns = 1e9*(q_at - edge_at)
-    let master_ns = 1e9*(master_at - edge_at)
     echo resolve_{$dir}_{$od}v_ns = $&resolve_ns
-    echo master_{$dir}_{$od}v_ns = $&master_ns
+    * At fast_hot the master still lies below 60 mV at the smallest overdrives when the clock
+    * falls and returns it to tracking, and the slave decides. A failed measure keeps its old
+    * value, so the zero set first leaves that master time out.
+    let master_at = 0
+    meas tran master_at when master=60m cross=1 from=23.3n to=24n
+    if master_at gt 0
+      let master_ns = 1e9*(master_at - edge_at)
+      echo master_{$dir}_{$od}v_ns = $&master_ns
+    end
   end
 
   * CHECKS

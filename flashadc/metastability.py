@@ -55,13 +55,23 @@ def read_figures(text):
     return figures
 
 
-def curve(figures, kind, direction):
-    """Overdrives (V, largest first) and the times (ns) that the bench printed for them."""
+def curve(figures, kind, direction, tail_may_lack=False):
+    """Overdrives (V, largest first) and the times (ns) that the bench printed for them.
+
+    With tail_may_lack, the smallest overdrives may lack a time, as the master's do where it
+    has not decided when the clock falls. A gap with times on both sides is still refused."""
     names = [f"{kind}_{direction}_{label}_ns" for label in OVERDRIVES]
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise MetastabilityError(f"the run log lacks {', '.join(missing)}")
-    return np.array(list(OVERDRIVES.values())), np.array([figures[name] for name in names])
+    present = [name in figures for name in names]
+    if tail_may_lack:
+        count = next((k for k, found in enumerate(present) if not found), len(names))
+        if any(present[count:]):
+            raise MetastabilityError(f"the run log lacks {names[count]} but holds smaller overdrives")
+    else:
+        missing = [name for name, found in zip(names, present) if not found]
+        if missing:
+            raise MetastabilityError(f"the run log lacks {', '.join(missing)}")
+        count = len(names)
+    return np.array(list(OVERDRIVES.values()))[:count], np.array([figures[name] for name in names[:count]])
 
 
 # FIT
@@ -137,12 +147,15 @@ def report(figures, port_margin_ns, captures_ns, fit_from_v):
             if f"balance_{direction}{check}_mv" not in figures:
                 raise MetastabilityError(f"the run log lacks balance_{direction}{check}_mv")
         resolve = curve(figures, "resolve", direction)
-        master = curve(figures, "master", direction)
+        master = curve(figures, "master", direction, tail_may_lack=True)
         tau, intercept, residual = fit_tau(*straight_part(*resolve, fit_from_v))
         master_tau, _, master_residual = fit_tau(*straight_part(*master, fit_from_v))
         curves[direction] = (resolve, tau)
         lines.append(f"# {direction}: resolve time = {intercept:.4f} ns + tau ln(1/overdrive), "
                      f"worst residual {residual * 1e3:.1f} ps, master worst residual {master_residual * 1e3:.1f} ps")
+        if master[0].size < len(OVERDRIVES):
+            lines.append(f"# {direction}: the master has not decided when the clock falls "
+                         f"below {master[0][-1] * 1e6:g} uV, so its fit stops there")
         lines.append(f"tau_{direction}_ps = {tau * 1e3:.2f}")
         lines.append(f"tau_master_{direction}_ps = {master_tau * 1e3:.2f}")
 

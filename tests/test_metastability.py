@@ -156,6 +156,34 @@ def test_a_missing_point_is_refused():
         report(read_figures(log), 0.31, [0.7], 30e-6)
 
 
+def drop(log, names):
+    return "\n".join(row for row in log.splitlines() if row.split(" = ")[0] not in names) + "\n"
+
+
+def test_master_fit_stops_where_the_master_has_not_decided():
+    log = drop(run_log(), ["master_rise_1uv_ns", "master_rise_300nv_ns"])
+    lines = report(read_figures(log), 0.31, [0.7], 30e-6)
+    result = figures_of(lines)
+    assert result["tau_master_rise_ps"] == pytest.approx(37, rel=1e-6)
+    assert "# rise: the master has not decided when the clock falls below 3 uV, so its fit stops there" in lines
+    assert not any(row.startswith("# fall: the master") for row in lines)
+
+
+@pytest.mark.parametrize("names", [
+    ["master_fall_10uv_ns"],
+    ["master_rise_30uv_ns", "master_rise_3uv_ns", "master_rise_1uv_ns", "master_rise_300nv_ns"],
+    ["master_rise_3uv_ns", "master_rise_1uv_ns", "master_rise_300nv_ns"],
+])
+def test_a_master_gap_or_a_short_master_tail_is_refused(names):
+    with pytest.raises(MetastabilityError):
+        report(read_figures(drop(run_log(), names)), 0.31, [0.7], 30e-6)
+
+
+def test_a_resolve_time_may_not_lack_its_tail():
+    with pytest.raises(MetastabilityError, match="lacks resolve_rise_300nv_ns"):
+        report(read_figures(drop(run_log(), ["resolve_rise_300nv_ns"])), 0.31, [0.7], 30e-6)
+
+
 @pytest.mark.parametrize("name", ["balance_rise_mv", "balance_fall_2ps_mv"])
 def test_a_missing_balance_is_refused(name):
     log = run_log().replace(f"{name} =", f"{name}_lost =")
