@@ -94,7 +94,7 @@ offset-corners:
 
 # METASTABILITY
 # Resolve time against overdrive from the slice's balance point at slow_cold, with its fit and the
-# rate of undecided comparisons at the demux capture (doc/metastability.md). It takes about 35 minutes.
+# rate of undecided comparisons at the demux capture (doc/metastability.md). It takes about half an hour.
 metastability:
 	signoff sim $(CONFIG) metastability --corner slow_cold --out build/metastability
 

@@ -33,8 +33,8 @@ metastability` runs with `--out build/metastability`, unless a section names ano
   capture rates from the figures in the run log. It refuses a log with a missing or garbled
   figure.
 
-The bench makes 101 transient runs of 24.5 ns and took 36 minutes at slow_cold on a machine
-shared with other jobs.
+The bench makes 101 transient runs of 24.5 ns. It took 25 to 31 minutes a corner, two corners
+at a time on a machine shared with other jobs.
 
 ## Balance point
 
@@ -162,19 +162,35 @@ more away. The bubble correction (rtl/encoder_bubble.sv) votes each bit with its
   maj(x, 0, 0) = 0, which x cannot change.
 - The corrected word is a thermometer code whichever way x was captured, and the Gray encoder
   feeds each tap to exactly one Gray bit. The code is one of the two codes on either side of
-  that threshold, and either is right for an input a microvolt from it.
+  that threshold. Either amounts to moving the threshold by the window, a microvolt or less,
+  which is far inside the slice's offset.
 - The vote does not clean a bit that the demux flop itself captured at a mid level. The even
   word has a full clk_half period and the odd word half a period in the retiming flops before
   the vote, and the flops' own resolution is not covered by this bench.
 
-## At tt
+## At tt and fast_hot
 
-From `signoff sim signoff/flash_adc.toml metastability --corner tt`, on the schematic:
+From `signoff sim signoff/flash_adc.toml metastability --corner tt` and the same with `--corner
+fast_hot`, on the schematic. The port capture is again the slower 3 mV decision plus 0.31 ns.
 
-- Balance point +0.199 mV rising and -0.067 mV falling from the tap.
-- Master time constant 39.0 ps rising and 39.1 ps falling, longer than at slow_cold, where the
-  lower thermal voltage gives the pair more gm for its current. The resolve fits give 44.4 and 36.6 ps.
-- 3 mV resolve times 0.388 ns rising and 0.417 ns falling. With the slower plus 0.31 ns the
-  capture falls at 0.728 ns, where 4.6e4 comparisons a second are undecided, one every 22 us.
-- The checks at reltol 1e-6 and 2 ps moved the balance points by at most 0.17 uV and the
-  resolve times by 1.1 to 3.2 ps.
+| Figure | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| Balance point less the tap, rising (mV) | +0.169 | +0.199 | +0.258 |
+| Balance point less the tap, falling (mV) | -0.031 | -0.067 | -0.114 |
+| 3 mV resolve time, rising (ns) | 0.514 | 0.388 | 0.336 |
+| 3 mV resolve time, falling (ns) | 0.477 | 0.417 | 0.412 |
+| Master time constant, rising and falling (ps) | 35.4, 35.6 | 39.0, 39.1 | 46.9, 47.1 |
+| Resolve fit, rising and falling (ps) | 43.3, 33.0 | 44.4, 36.6 | 44.7, 48.6 |
+| Port capture after the edge (ns) | 0.824 | 0.728 | 0.722 |
+| Undecided comparisons a second at the port capture | 9.9e4 | 4.6e4 | 2.4e5 |
+| Mean time between | 10 us | 22 us | 4.2 us |
+
+- The master's time constant grows with temperature, as the pair's gm for its current falls
+  with the thermal voltage.
+- At fast_hot the master is still below 60 mV when the clock falls for 1 uV and less, and the
+  slave decides. Its fit there takes 30, 10 and 3 uV.
+- fast_hot, not slow_cold, gives the most undecided comparisons at the port capture. Its
+  slower 3 mV decision is as quick as at tt, so the port capture comes as early, while its
+  latch regenerates the slowest. The falling decision sets its rate (1.48 uV window).
+- The checks at reltol 1e-6 and 2 ps moved the balance points by at most 0.40 uV and the
+  resolve times by 1.1 to 3.2 ps at both corners, the sweep again the shorter.
