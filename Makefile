@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG = signoff/flash_adc.toml
 ENCODER_RTL = rtl/encoder.sv rtl/encoder_demux.sv rtl/encoder_bubble.sv rtl/encoder_gray.sv rtl/encoder_binary.sv
 
-.PHONY: all test typical stitch-check adc-mismatch signoff plot tables track-offsets offset-corners encoder_bench encoder_reset encoder_cosim_check divider_check clock-check crossings metastability clean
+.PHONY: all test typical stitch-check adc-mismatch signoff plot tables track-offsets offset-corners neutraliser-window encoder_bench encoder_reset encoder_cosim_check divider_check clock-check crossings metastability clean
 
 all: build/encoder.vvp
 
@@ -76,6 +76,8 @@ track-offsets:
 # The offset row is judged at tt alone, but the model's DNL and INL rows take the offsets of
 # every corner (doc/clocked_offset.md). signoff sim exits 1 when a corner is over the row's
 # limit, so the target prints the row line and fails only where a corner gave no sigma.
+# fast_hot runs a second draw of 30 samples (--seed 2), pooled with the first, since one draw
+# of 30 leaves the sigma about 13% uncertain.
 OFFSET_CORNERS = tt slow_cold fast_hot
 OFFSET_JOBS ?= 2
 OFFSET_OUT ?= build/offset_corners
@@ -87,10 +89,20 @@ offset-corners:
 	    > $(OFFSET_OUT)/$$corner.log 2>&1; \
 	  echo "$$corner: $$(grep -E '^row offset_sigma' $(OFFSET_OUT)/$$corner.log)"; \
 	done
+	signoff sim $(CONFIG) offset --corner fast_hot --seed 2 -j $(OFFSET_JOBS) --out $(OFFSET_OUT)/fast_hot_seed2 \
+	  > $(OFFSET_OUT)/fast_hot_seed2.log 2>&1; true
 	for corner in $(OFFSET_CORNERS); do \
 	  grep -E '^row offset_sigma, .*: [0-9.]+ mV' $(OFFSET_OUT)/$$corner.log | grep -q -v 'not measured' \
 	    || { echo "offset-corners: no sigma at $$corner, see $(OFFSET_OUT)/$$corner.log"; exit 1; }; \
 	done
+	$(PYTHON) benches/pooled_offset.py fast_hot $(OFFSET_OUT)/fast_hot $(OFFSET_OUT)/fast_hot_seed2
+
+# NEUTRALISER WINDOW
+# Held hysteresis over the neutraliser's value +-1 fF and 2 fF of one-sided coupling either
+# way, at the three corners (doc/neutraliser_window.md).
+WINDOW_JOBS ?= 3
+neutraliser-window:
+	$(PYTHON) benches/neutraliser_window.py --jobs $(WINDOW_JOBS)
 
 # METASTABILITY
 # Resolve time against overdrive from the slice's balance point at slow_cold, with its fit and the

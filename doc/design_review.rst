@@ -7,7 +7,8 @@ added cases C1 to C3, entered below the first ten. Cases C4 to C16 come from the
 whole-circuit runs, from a second review of the plan (its R11 to R14) and from a check of the
 measurement code against an independent reference. Cases C17 to C23 come from rerunning every
 slice bench at its corners with the input held after the test edge, with the real clock and
-bias, and at the crossings of the specification's ranges.
+bias, and at the crossings of the specification's ranges. Cases C24 to C28 come from the
+third review of the plan (its R15 to R18) before the slice is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -294,3 +295,56 @@ bias, and at the crossings of the specification's ranges.
        from floating.
      - hysteresis at every corner and offset with 30 samples at fast_hot run to the end
        (doc/failures/bench_stalls.md)
+   * - C24
+     - The clocked offset at fast_hot, 1.75 mV over 30 samples, fails the DNL and INL rows:
+       a die of ten misses 0.5 LSB with 99% likelihood, 2% at 1.1 mV. The cross-coupled
+       pair's mismatch reached the decision through a master that held about twice the input
+       when the latch engaged, and through a latch loop gain near 2 at 85 C.
+     - blocks the specification
+     - A resistor on le keeps the cross-coupled pair conducting through the track phase, and
+       a cmim from le to ckb returns ck's charge, so the latch engages while the master
+       holds 5.5 times the input. The gained time went into 36 preamp, 12 track and 8
+       cross-coupled devices a side and 4u loads.
+     - ``make offset-corners`` with a second draw at fast_hot: 0.810 and 0.649 mV at tt and slow_cold, 1.003 mV pooled over 60
+       samples at fast_hot
+       (doc/clocked_offset.md). clocked_offset stands in signoff/pending with three
+       attempts
+   * - C25
+     - With layout-like loads (+10 fF on mp and mn, +8 fF on sp and sn, +5 fF on each
+       converter node) the slice took 0.515 ns to resolve at slow_cold, so extraction had no
+       room under the 0.5 ns row. The converter took 86% of it.
+     - blocks the specification
+     - The loads are written into the slice's and the converter's wire estimates, which the
+       layout replaces. The converter drives q from op through one inverter, with a wider pair on six
+       tail units and a bleed resistor that lets the mirror release op. The latch bias of C24
+       also took about 15 ps off the master.
+     - resolve_time row at slow_cold: 0.403 ns with the loads, and 0.425 ns with slow devices
+       and fast passives (``make crossings``)
+   * - C26
+     - The converter's tail was starved at slow_cold (VDS 0.06 to 0.15 V, 113 to 153 uA of a
+       designed 200 uA), and the headroom bench printed only the worst tail of all, so it
+       never showed.
+     - costs margin
+     - The converter's tail is six units, which carry 210 to 230 uA at slow_cold with
+       ft near 0.1 V, and its delay is measured with that current. The tail node cannot rise
+       there, since it sits one lv VGS below the followers. hv_tail_headroom lists it. The headroom bench prints the least VDS of each tail group.
+     - headroom bench at slow_cold and fast_hot, tail_vds_min_v of each group
+       (doc/tail_headroom.md). hv_tail_headroom in signoff/pending names each group under
+       0.2 V
+   * - C27
+     - The neutraliser held the hysteresis row only from about 0.5 to 4.4 fF of mean coupling
+       at fast_hot, and 2.6 fF of one-sided wiring coupling used the margin up, so a drawn
+       slice could miss the row.
+     - blocks the specification once drawn
+     - With the cross-coupled pair biased through the track phase the master is far less
+       sensitive to the slave's kick (about 0.15 mV a fF), and the neutraliser is 4 fF.
+     - ``make neutraliser-window`` over the neutraliser +-1 fF and 2 fF of one-sided coupling
+       either way at three corners (doc/neutraliser_window.md)
+   * - C28
+     - The resolve bench sets 3 mV from the tap, not from the slice's balance point, so a
+       slice 3 sigma off its threshold sees about 0.35 mV of real overdrive at slow_cold.
+     - costs margin
+     - The row is defined on the slice input and stays as it is. A metastability bench finds
+       the balance point by bisection and steps the overdrive down to 10 uV.
+     - ``make metastability`` at slow_cold, regeneration time constant and the rate of
+       undecided comparisons at the demux capture (doc/metastability.md)

@@ -8,7 +8,150 @@ sees both, since it ramps the input slowly across the threshold while the slice 
 Every figure here is from the schematic slice with its estimated wire loads, driven by the
 clock branch and bias cell of benches/slice_drive.inc.
 
+The DNL and INL rows hold each of 10 dies within 0.5 LSB at every corner, and each die's 31
+thresholds carry the clocked offset. A Monte Carlo of 31 thresholds against the end-point
+line gives the chance that one die of ten misses: 2% at 1.1 mV, 8% at 1.2 mV, 45% at 1.4 mV
+and 99% at 1.75 mV. We aim at 1.0 mV measured at fast_hot, pooled over 60 samples, which
+keeps the true figure near the 1.1 mV that the rows need.
+
+## The slice now
+
+- The preamp has 36 separate devices a side, the track pair 12 and the cross-coupled pair 8.
+- The preamp loads r1/r2 and the latch loads r5/r6 are 4u wide at the same values.
+- The master tail is four bias units, and a resistor on le (18 kohm) keeps the cross-coupled
+  pair conducting through the track phase, 57 uA at tt. Its current follows le, so it is 73 uA
+  at fast_hot and 44 uA at slow_cold.
+- A 4 fF cmim from le to ckb returns the charge that ck's edge puts into le.
+- The neutraliser is 4 fF (doc/neutraliser_window.md).
+
 ## Offset at three corners
+
+`make offset-corners` runs the offset bench with the row's 30 samples at each corner and a second
+draw of 30 at fast_hot (`--seed 2`), and pools the two with benches/pooled_offset.py. The
+figures below come from the same `signoff sim signoff/flash_adc.toml offset --corner CORNER -j 3`
+commands (with `--seed 1` and `--seed 2` at fast_hot), run side by side on the schematic. The
+slice of these runs had the converter with four tail units, before its change for resolve time.
+The breakdown of the earlier slice shows the converter adding nothing measurable to the offset.
+Each took about 20 minutes of wall time on a machine shared with other runs.
+
+| Corner | Samples with a value | Sigma (mV) | Mean (mV) | Range (mV) |
+|---|---|---|---|---|
+| tt | 30 of 30 | 0.810 | -0.075 | -1.75 to +1.25 |
+| slow_cold | 30 of 30 | 0.649 | -0.033 | -1.25 to +1.00 |
+| fast_hot, seed 1 | 30 of 30 | 1.085 | -0.233 | -2.50 to +2.25 |
+| fast_hot, seed 2 | 30 of 30 | 0.920 | -0.025 | -1.50 to +2.00 |
+| fast_hot, pooled | 60 of 60 | 1.003 | -0.129 | -2.50 to +2.25 |
+
+- The offset_sigma row (1.5 mV at tt) is met with 0.810 mV.
+- The fast_hot figure is 3 uV over the 1.0 mV aim, and well inside the plan's 1.1 mV. It stands
+  in signoff/pending as clocked_offset with the three attempts below.
+- The earlier slice gave 1.082, 0.832 and 1.753 mV (30 samples each).
+
+## Breakdown at fast_hot
+
+We measured the offset shift that each device group gives for a known change on one side and
+scaled it by the kit's mismatch sigma of that group, as for the earlier slice below. The runs
+use a copy of the offset deck that ramps 0.125 mV a cycle over 3 mV either side of the tap,
+on copies of slice.spice without mismatch. The preamp step is 5% of Nx, since 10% moved the
+threshold out of the ramp. The resistor sigma is taken from the kit's rppd mismatch terms
+(smm_rsh 1.5%, smm_w and smm_l 0.01 um) for each size.
+
+| Group | Devices a side or size | Step | Offset shift (mV) | Part at fast_hot (mV) |
+|---|---|---|---|---|
+| preamp pair | 36 | Nx +5% | -1.563 | 0.737 |
+| master track pair | 12 | Nx +10% | -1.000 | 0.408 |
+| cross-coupled pair | 8 | Nx +10% | -1.125 | 0.562 |
+| preamp loads r1/r2 | 4u x 7.59u, pair 0.55% | length +5% | +1.563 | 0.173 |
+| latch loads r5/r6 | 4u x 6.86u, pair 0.58% | length +10% | -2.000 | 0.115 |
+| common resistors r3/r4 | 4u x 0.66u, pair 2.5% | length +10% | -0.063 | 0.016 |
+| root sum of squares | | | | 1.034 |
+
+The parts add to 1.034 mV, and the two draws pool to 1.003 mV.
+
+## What set the cross-coupled term
+
+The earlier breakdown (below) put 41% of the fast_hot variance on the cross-coupled pair. We
+looked for its cause on a copy of the slice with the layout-like wire loads, at fast_hot and
+without mismatch, with a copy of the offset deck that ramps 0.125 mV a cycle over 3 mV either
+side of the tap. A source in series with the bases of one side's cross-coupled devices gives
+the part that the pair's current carries, and a 10% Nx step on the same devices gives current
+and junction capacitances together, as the kit's area draw does.
+
+| Slice copy | 3 mV at one side's bases (mV) | mV a mV | Nx +10% on one side (mV) |
+|---|---|---|---|
+| as drawn before, le held by the 2 uA keep-alive | -2.250 | 0.75 | -1.625 |
+| 2.1 fF cmim from le to ckb | -2.000 | 0.67 | |
+| 4 fF cmim from le to ckb | -1.875 | 0.63 | |
+| le held at 20 uA | -1.875 | 0.63 | |
+| le held at 40 uA | -1.500 | 0.50 | |
+| le held at 20 uA, 2.1 fF to ckb | -1.625 | 0.54 | |
+| le held at 40 uA, 4 fF to ckb | -1.188 | 0.40 | |
+| le held at 80 uA, 4 fF to ckb | -0.875 | 0.29 | |
+| one of five tail units moved to le, 4 fF to ckb | -1.438 | 0.48 | -1.375 |
+| one of five tail units moved to le, no capacitor | | | -1.625 |
+
+With 1 mV held at the input, the master held 5.06 mV before the edge of the slice as it was.
+ck's rising edge first lifted le by 0.13 V through the latch steering device's overlap, since
+the 2 uA keep-alive had left le about 0.18 V above its latched level, and the cross-coupled
+pair began to conduct only about 35 ps after the ck and ckb crossing. The master's nodes
+relaxed towards each other in that time, and it held 2.0 mV when the latch engaged. The
+latch's loop gain is also low at fast_hot. Its swing of about 0.12 V is set by the
+base-collector bound at slow_cold, and over 2VT at 85 C that is a loop gain near 2, so the
+pair's own VBE mismatch reaches the decision about twice over. With one tail unit on le and
+the capacitor to ckb, the master held 6.5 mV before the edge and never less than 5.45 mV
+through it, and the latch engaged about 20 ps after the crossing.
+
+- Keeping the cross-coupled pair conducting through the track phase is the cure at the cause.
+  Its positive feedback raises the master's gain in track, and the pair engages before the
+  master's signal decays.
+- The same feedback slows the master's recovery from the last decision in track. At
+  slow_cold, where the feedback is strongest, this showed as held hysteresis.
+- A resistor from le to ground takes more current at fast_hot than at slow_cold, since le sits
+  a VBE below the master's nodes. 18 kohm draws 73 uA at fast_hot, 57 uA at tt and 44 uA at
+  slow_cold.
+- The capacitor to ckb returns the charge that ck puts into le. With the tail unit on le it
+  took the 10% area step from 1.625 to 1.375 mV.
+
+## Attempts at 1.0 mV
+
+Each attempt is a copy of slice.spice with one tail unit or a resistor on le and the 4 fF
+capacitor to ckb. Predicted figures are the root sum of squares of the breakdown above, run on
+each copy. Hysteresis is the held figure of the hysteresis bench (`signoff sim
+change.toml hysteresis --corner CORNER`, where change.toml names the copy), and resolve is the
+resolve bench at slow_cold with the converter as it was then, all on the schematic.
+
+| Attempt | Preamp, track, cross-coupled a side | le bias | Predicted (mV) | Measured at fast_hot (mV) | Held hysteresis (mV) | Resolve (ns) |
+|---|---|---|---|---|---|---|
+| slice before | 24, 8, 4 | 2 uA keep-alive | 1.83 | 1.75 (30 samples) | +0.4 fast_hot | 0.515 |
+| first step | 24, 8, 4 | one tail unit | 1.64 | | +0.3 fast_hot, +0.2 slow_cold, +0.3 tt | 0.494 |
+| 1 | 40, 16, 16, loads 4u | one tail unit | 0.90 | 1.079 (30 samples, seed 1) | **+1.4 fast_hot** (+1.7 without the neutraliser) | 0.529 |
+| 2 | 48, 12, 8, loads 4u | 18 kohm | 0.94 | | +0.5 fast_hot, **+1.5 slow_cold** | 0.500 |
+| 3, the slice now | 36, 12, 8, loads 4u | 18 kohm | 1.03 | 1.003 (60 samples, two draws) | +0.3 tt, +0.7 slow_cold, +0.1 fast_hot | 0.403 with the new converter |
+
+- The first attempt missed the hysteresis row at fast_hot. Its 16 cross-coupled and 16 track
+  devices a side load mp and mn, and with the pair's feedback in track the master did not
+  recover from the last decision within the half period.
+- The second missed it at slow_cold. With 1 mV held after a full-scale decision, pp and pn
+  were still 9 mV from their settled value when the track phase began, and the master held
+  63% of its settled signal at the edge. 48 preamp devices a side slow pp and pn, and the
+  pair's feedback slows the master. With 24 preamp devices and the same master the figure was
+  +0.6 mV, and with 48 and no current on le it was +0.8 mV.
+- Other points on the way, all at slow_cold: 36, 10, 6 gave +0.5 mV with the resistor and
+  +0.6 mV with a tail unit, and 32, 12, 8 gave +0.8 mV (+0.6 mV with the 4 fF neutraliser).
+- The third is the slice now. It keeps held hysteresis near 0.7 mV at slow_cold, and its 60
+  samples pool to 1.003 mV, 3 uV over the aim. The two draws alone give 1.085 and 0.920 mV,
+  so the pooled figure is about 9% uncertain either way.
+
+More preamp devices bring the offset down and the held hysteresis at slow_cold up, so the
+preamp count is set by the hysteresis row. Going further needs the preamp's offset averaged
+between neighbouring slices, which is a change of the architecture.
+
+## The slice before the latch bias
+
+The figures in this part are from the slice as it was before, with 24 preamp devices a side,
+8 in the track pair and 4 in the cross-coupled pair, and le held only by the 2 uA keep-alive.
+
+### Offset at three corners
 
 `make offset-corners OFFSET_JOBS=3` runs the offset bench with the row's 30 samples at each
 corner. A first pair of fast_hot samples took 56 s with two jobs at 10 ps steps, which put the
@@ -36,7 +179,7 @@ with CI. Mean and range are over the offset_mv lines of the samples' run logs.
 The plan allows 1.1 mV at 85 C. The fast_hot sigma is 1.75 mV, and its clocked part is more than
 three times the 0.35 mV budgeted for the cross-coupled pair and loads.
 
-## Breakdown at fast_hot
+### Breakdown at fast_hot
 
 We measured the offset shift that each device group gives for a known change on one side and
 scaled it by the kit's mismatch sigma of that group. This takes one or two runs a group
@@ -108,7 +251,7 @@ What the figures show:
   slow_cold, and 10% more length on r6 by 3.0 mV at fast_hot and 1.75 mV at tt. This is why the
   clocked part is 1.06 mV at fast_hot and 0.23 mV at slow_cold.
 
-## Changes tried
+### Changes tried
 
 Each change is a copy of slice.spice, run with the project's offset and resolve decks:
 `signoff sim change.toml offset --corner fast_hot --samples 30 -j 2` and `signoff sim
