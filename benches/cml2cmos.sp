@@ -34,8 +34,8 @@ cout out 0 50f
 
 .control
 set num_threads=1
-* The first inverter's NMOS carries its whole crossover current in either state.
-save v(inp) v(inn) v(out) v(vdd_d) v(xdut.op) i(vdd) @n.xdut.xmi1n.nsg13_lv_nmos[ids]
+* op drives the output inverter, whose NMOS carries its whole crossover current in either state.
+save v(inp) v(inn) v(out) v(vdd_d) v(xdut.op) i(vdd) @n.xdut.xmon.nsg13_lv_nmos[ids]
 tran 2p 8n
 let high = 0.9*mean(v(vdd_d))
 let low = 0.1*mean(v(vdd_d))
@@ -46,13 +46,14 @@ meas tran cross_down when input=0 fall=1 from=4.5n
 meas tran out_up when v(out)=$&high rise=1 from=1.5n
 meas tran out_down when v(out)=$&low fall=1 from=4.5n
 * LEVELS
-* op low after a real transition, not the operating point
-meas tran op_low avg v(xdut.op) from=7.5n to=8n
-meas tran op_high avg v(xdut.op) from=4.5n to=5n
-meas tran current_low avg supply from=7.5n to=8n
-meas tran current_high avg supply from=4.5n to=5n
-meas tran inverter_low avg @n.xdut.xmi1n.nsg13_lv_nmos[ids] from=7.5n to=8n
-meas tran inverter_high avg @n.xdut.xmi1n.nsg13_lv_nmos[ids] from=4.5n to=5n
+* op after a real transition, not the operating point. op is low while inp is above inn and out
+* is high, from 2 to 5 ns.
+meas tran op_low avg v(xdut.op) from=4.5n to=5n
+meas tran op_high avg v(xdut.op) from=7.5n to=8n
+meas tran current_low avg supply from=4.5n to=5n
+meas tran current_high avg supply from=7.5n to=8n
+meas tran inverter_low avg @n.xdut.xmon.nsg13_lv_nmos[ids] from=4.5n to=5n
+meas tran inverter_high avg @n.xdut.xmon.nsg13_lv_nmos[ids] from=7.5n to=8n
 let rise_ns = 1e9*(out_up - cross_up)
 let fall_ns = 1e9*(out_down - cross_down)
 let worst_ns = rise_ns

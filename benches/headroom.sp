@@ -107,10 +107,10 @@ cq31 q31 0 50f
 .save v(xs1.keep_latch) v(xs1.keep_slave_latch) v(xs1.keep_slave_track) v(xs1.keep_track) v(xs1.le) v(xs1.mn) v(xs1.mp) v(xs1.mt)
 .save v(xs1.pe) v(xs1.pn) v(xs1.pp) v(xs1.se) v(xs1.sl) v(xs1.sn) v(xs1.sp) v(xs1.st)
 .save v(xs1.te) v(xs1.xout.base_n) v(xs1.xout.base_p) v(xs1.xout.enable) v(xs1.xout.fn) v(xs1.xout.fp) v(xs1.xout.ft) v(xs1.xout.on)
-.save v(xs1.xout.op) v(xs1.xout.sink) v(xs1.xout.x) v(xs31.keep_latch) v(xs31.keep_slave_latch) v(xs31.keep_slave_track) v(xs31.keep_track) v(xs31.le)
-.save v(xs31.mn) v(xs31.mp) v(xs31.mt) v(xs31.pe) v(xs31.pn) v(xs31.pp) v(xs31.se) v(xs31.sl)
-.save v(xs31.sn) v(xs31.sp) v(xs31.st) v(xs31.te) v(xs31.xout.base_n) v(xs31.xout.base_p) v(xs31.xout.enable) v(xs31.xout.fn)
-.save v(xs31.xout.fp) v(xs31.xout.ft) v(xs31.xout.on) v(xs31.xout.op) v(xs31.xout.sink) v(xs31.xout.x)
+.save v(xs1.xout.op) v(xs1.xout.sink) v(xs31.keep_latch) v(xs31.keep_slave_latch) v(xs31.keep_slave_track) v(xs31.keep_track) v(xs31.le) v(xs31.mn)
+.save v(xs31.mp) v(xs31.mt) v(xs31.pe) v(xs31.pn) v(xs31.pp) v(xs31.se) v(xs31.sl) v(xs31.sn)
+.save v(xs31.sp) v(xs31.st) v(xs31.te) v(xs31.xout.base_n) v(xs31.xout.base_p) v(xs31.xout.enable) v(xs31.xout.fn) v(xs31.xout.fp)
+.save v(xs31.xout.ft) v(xs31.xout.on) v(xs31.xout.op) v(xs31.xout.sink)
 
 .control
 set num_threads=1

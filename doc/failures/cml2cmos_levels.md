@@ -85,3 +85,116 @@ now has four tail units. From the cml2cmos and resolve benches on the schematic:
 The resolve bench gives 0.434 ns rising and 0.407 ns falling at slow_cold, against 0.454 and
 0.447 ns with three units. The extra unit costs about 44 uA a slice from vdd_d, 1.6 mW over 31
 slices at tt.
+
+## Starved tail at slow_cold
+
+With the master and slave nodes carrying their layout-like wire loads, the resolve bench at
+slow_cold gave 0.515 ns rising and 0.476 ns falling, against 0.45 ns that we want before the
+master gets its offset devices. The converter took most of it. Its tail node ft sat at 0.06
+to 0.12 V at slow_cold, so the four hv bias units ran far below the 0.15 V their current needs,
+and the cml2cmos bench's current from vdd_d fell to 136 and 155 uA of the designed 200 uA.
+
+The cause is the level at the pair's gates. They sit one VBE below the slave's outputs, 0.74
+to 0.88 V at slow_cold, and a 6u lv device needs 0.7 V of VGS for 0.2 mA there. While op is low
+the mirror's diode side, whose gate is the lower one, carries part of the tail, so ft falls
+further in that state. A narrow pair also starves the followers less, so the pair could not
+simply be made much wider.
+
+We changed four things, all inside the converter.
+
+- op drives the output inverter (5u/10u) directly and falls when inp is above inn. Two
+  inverters behind op were about 20 ps slower at the same tail, since the first inverter's
+  delay cost more than the load it took off op.
+- The pair is 12u in four fingers and the tail six bias units. ft sits at 0.07 to 0.11 V at
+  slow_cold, and the units carry 210 to 230 uA.
+- The mirror gives 1.7 times the diode's current (3.5u to 6u), and a 20 kohm rppd from vdd_d
+  to the diode node lets the mirror go when its side turns off. Without it the mirror still
+  pushed current into op as op fell.
+- The sense device is 80u, so ft and op's low level sit near 0.2 V at fast_hot, where the
+  larger output NMOS would otherwise draw 5 uA on op's low level.
+
+The follower keep-alive sinks are a separate start-up fix (doc/failures/converter_gate_startup.md).
+
+### Results
+
+All figures are from the schematic. "Before" is the converter as the wire-load commit left it,
+"now" the one above. The resolve runs are `signoff sim signoff/flash_adc.toml resolve --corner
+CORNER`, and `signoff sim signoff/crossings.toml resolve --corner CORNER` for the two crossings.
+
+| Resolve bench, rise / fall (ns) | Before | Now |
+|---|---|---|
+| slow_cold | 0.515 / 0.476 | 0.413 / 0.400 |
+| slow_devices_fast_passives | 0.576 / 0.494 | 0.422 / 0.445 |
+| tt | 0.391 / 0.418 | 0.394 / 0.322 |
+| fast_hot | 0.343 / 0.424 | 0.442 / 0.305 |
+| fast_hot_low_supply | 0.427 / 0.441 | 0.443 / 0.348 |
+
+The cml2cmos bench (`signoff sim signoff/flash_adc.toml cml2cmos --corner CORNER`) now probes
+the output inverter's NMOS for first_inverter_ua, and takes op's low level while inp is above
+inn, since op's sense has turned.
+
+| Figure | tt before | tt now | slow_cold before | slow_cold now | fast_hot before | fast_hot now |
+|---|---|---|---|---|---|---|
+| op_low_v | 0.246 | 0.205 | 0.120 | 0.125 | 0.250 | 0.213 |
+| op_high_v | 1.142 | 1.156 | 1.031 | 1.039 | 1.267 | 1.277 |
+| static_current_ua | 174.5 | 258.2 | 155.3 | 232.0 | 177.6 | 259.2 |
+| first_inverter_ua | 0.06 | 0.07 | 0.00 | 0.00 | 1.38 | 2.03 |
+| delay_rise_ns | 0.302 | 0.321 | 0.421 | 0.345 | 0.252 | 0.342 |
+| delay_fall_ns | 0.345 | 0.246 | 0.399 | 0.315 | 0.333 | 0.226 |
+
+The headroom bench (`signoff sim signoff/flash_adc.toml headroom --corner CORNER`, slices 1
+and 31) gives these figures. The converter's own worst cases come from the same records, read
+by the headroom module over the converter's devices alone.
+
+| Figure | slow_cold before | slow_cold now | fast_hot before | fast_hot now |
+|---|---|---|---|---|
+| vce_max_v | 1.219 | 1.219 | 1.284, follower xqfn of slice 31 | 1.334, follower xqfn of slice 31 |
+| vbc_max_v | 0.166 | 0.165 | 0.163 | 0.162 |
+| lv_terminal_max_v | 1.604, master xmtrk | 1.604, master xmtrk | 1.536, master xmlat | 1.536, master xmlat |
+| lv_over_supply_max_v | 0.524, master xmtrk | 0.524, master xmtrk | 0.216, master xmlat | 0.216, master xmlat |
+| hv_tail_vds_min_v | 0.086, slave tail | 0.086, slave tail | 0.170, converter tail | 0.141, converter tail |
+| converter lv terminal max | 1.142, pair gate | 1.105, output NMOS | 1.406, pair gate | 1.323, output PMOS |
+| converter lv above vdd_d | 0.062 | 0.025 | 0.086 | 0.003 |
+| converter tail VDS min | 0.087 | 0.089 | 0.170 | 0.141 |
+
+The lv_over_supply_max_v figures of 0.52 and 0.22 V, which miss the 0.1 V row, come from the
+master's steering devices in the first 2 ns after power-up, the same with either converter.
+
+### Current
+
+The six units draw about 80 uA a slice more from vdd_d at tt than the four did (258 against
+175 uA in the cml2cmos bench), about 3.0 mW over 31 slices. The keep-alive sinks add about 4 uA
+a slice on vcc. The adc bench at tt (`signoff sim signoff/flash_adc.toml adc --corner tt`,
+schematic) gave 75.40 mW against 72.34 mW before, with sndr_db 31.966 and max_error_lsb 0.767
+as before.
+
+The static current from vdd_d is no longer near the 155 to 178 uA of before. With five units
+the same converter drew 216 uA at tt in the cml2cmos bench and took 0.438 ns at slow_cold in
+the resolve bench, against 0.413 ns with six.
+
+### Tail still below 0.2 V
+
+ft stays at 0.07 to 0.11 V at slow_cold, not the 0.2 V that would let the units carry their
+full 50 uA. With the gates at 0.74 to 0.88 V it would need a pair about three times as wide. A
+16u pair held ft only 0.02 V higher and took 0.445 ns or more in the resolve bench at
+slow_cold, since the followers then slew a larger gate. We sized the tail for the current it
+carries at that VDS instead.
+
+### Tried and dropped
+
+Each of these ran in the resolve bench at slow_cold on the schematic unless said otherwise.
+
+- A second mirror for op's pull-down (both pair sides diode loaded, op pulled down through an
+  NMOS mirror) kept ft high in both states but took 0.49 to 0.85 ns: the NMOS diode's node
+  decays slowly when its current stops.
+- A current source instead of the mirror gave op only half the tail in each direction, and q's
+  fall took more than 1 ns. Beside the mirror it slowed q's fall to 0.85 ns.
+- A current source into op, switched by q, took 0.404 ns at slow_cold, but in the cml2cmos
+  bench at fast_hot op hung at 0.57 V and the output inverter drew 200 uA: the loop through the
+  output has no margin there.
+- Cross-coupled devices on the follower emitters, steering a 100 uA tail to the falling
+  emitter, helped only with an ideal tail, and lowered ft further.
+- An lv tail mirrored from a local lv diode loses about as much current at 0.1 V as the hv
+  units do, 13% against 0.2 V in a DC sweep at slow_cold, and so gained nothing.
+- Keepers from q back to op, feedforward capacitors onto the mirror's diode and neutralising
+  capacitors slowed op more than they helped.
