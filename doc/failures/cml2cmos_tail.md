@@ -17,9 +17,12 @@ of the cml2cmos bench at slow_cold (doc/failures/cml2cmos_levels.md).
 
 ## Fix
 
-Not fixed yet. The tail is still the hv unit on vbn, and tail_vds_min_v_cml2cmos tracks it at
-each run of the headroom bench. The group takes its tails by name and by the mirror rule, so
-an lv tail mirrored from a local lv diode is measured without a change of the script.
+Not fixed at its cause. The tail node sits one lv VGS below the pair's high gate, which sits one
+VBE below the slave, so it cannot rise at slow_cold without a pair about three times wider,
+whose gates then slow the followers. The converter now has six tail units, sized for the 35 to
+39 uA that each carries at that VDS, 210 to 230 uA in all, and its delay figures include that
+(cml2cmos_levels.md). The headroom bench's converter group gives 0.089 V at slow_cold and
+0.140 V at fast_hot, and hv_tail_headroom in signoff/pending names it.
 
 Figures from `signoff sim signoff/flash_adc.toml headroom --corner slow_cold` and
-`--corner fast_hot`, on the schematic with estimated wire loads.
+`--corner fast_hot`, on the schematic with layout-like wire loads.
