@@ -73,9 +73,9 @@ cq8 q8 0 50f
 vtail_drain tail_drain 0 pwl(0 0 1n 0.4)
 vsteer_source steer_source 0 pwl(0 0 1n 0.35)
 vsteer_drain steer_drain 0 pwl(0 0 1n 1.0)
-xtails1 tail_drain vbn1 0 0 sg13_hv_nmos w=20u l=0.5u ng=4 m=168    ; eight slices of 21 tail units
-xtails2 tail_drain vbn2 0 0 sg13_hv_nmos w=20u l=0.5u ng=4 m=168    ; as xtails1
-xtails3 tail_drain vbn3 0 0 sg13_hv_nmos w=20u l=0.5u ng=4 m=147    ; seven slices
+xtails1 tail_drain vbn1 0 0 sg13_hv_nmos w=20u l=0.5u ng=4 m=184    ; eight slices of 23 tail units
+xtails2 tail_drain vbn2 0 0 sg13_hv_nmos w=20u l=0.5u ng=4 m=184    ; as xtails1
+xtails3 tail_drain vbn3 0 0 sg13_hv_nmos w=20u l=0.5u ng=4 m=161    ; seven slices
 xgates1a steer_drain ck1 steer_source 0 sg13_lv_nmos w=4u l=0.13u m=8    ; master steering, one a slice
 xgates1b steer_drain ck1 steer_source 0 sg13_lv_nmos w=2u l=0.13u m=8    ; slave steering, one a slice
 xgates1c steer_drain ckb1 steer_source 0 sg13_lv_nmos w=4u l=0.13u m=8

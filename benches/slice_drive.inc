@@ -6,9 +6,9 @@ vdd vdd_d 0 pwl(0 0 1n {vdd_d})
 ibias 0 ibias pwl(0 0 1n 50u)
 xbias ibias vbn0 vbn1 vbn2 vbn3 vbn_clock vcc 0 bias
 * The slice at tap 16 is in group 1, as in the core. The tails of the group's other seven
-* slices, 21 units each, load its diode as in the core.
+* slices, 23 units each, load its diode as in the core.
 vgroup_drain group_drain 0 pwl(0 0 1n 0.5)
-xgroup_tails group_drain vbn1 0 0 sg13_hv_nmos w=20u l=0.5u ng=4 m=147
+xgroup_tails group_drain vbn1 0 0 sg13_hv_nmos w=20u l=0.5u ng=4 m=161
 
 * LADDER
 * the rest of the ladder and the 2 ohm reference sources, slice at tap 16

@@ -23,7 +23,7 @@ which demultiplexes 1:2, corrects bubbles and converts thermometer to Gray to bi
 
 ## Results
 
-All figures come from the schematic with estimated wire loads; the slice is not drawn yet. The
+All figures come from the schematic with layout-like wire loads; the slice is not drawn yet. The
 whole-circuit figures are from the adc bench in two chunks of 32 samples (doc/whole_circuit_record.md).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
@@ -64,14 +64,17 @@ smallest VDS of an hv tail on the bias nets vbn0, vbn and vbn_clock (slices 1 an
 clock tree). Beside it, the least VDS of each tail group named in the bench's post line is
 printed as tail_vds_min_v_NAME. At slow_cold the master, slave, converter, clock tree and bias
 groups are under the plan's 0.2 V, and at fast_hot the converter's tail is (doc/tail_headroom.md).
-The lv pairs are held near vdd_d in steady state, but stay up to 0.52 V above it
+The lv pairs are held near vdd_d in steady state, but stay up to 0.56 V above it
 for a few ns after the ramp, and the divider's kit flop overshoots vdd_d by about 0.2 V at its
 clock edges (doc/failures/floating_steering_sources.md). The track-mode offset sigma of 31
-separately drawn slices on the schematic, from `make track-offsets`, is 0.98 mV at tt, 0.80 mV
-at slow_cold and 1.23 mV at fast_hot (doc/track_offsets.md, single bias line). The clocked
-offset at fast_hot is over the plan's 1.1 mV, and doc/clocked_offset.md breaks it down by
-device group. The bias bench's figures are in doc/bias_distribution.md. The blocks' short
-benches at the crossings beyond the three corners are recorded in doc/crossings.md.
+separately drawn slices on the schematic, from `make track-offsets`, was 0.98 mV at tt, 0.80 mV
+at slow_cold and 1.23 mV at fast_hot on the slice before its latch bias (doc/track_offsets.md,
+single bias line), and was not run again. The clocked
+offset at fast_hot is 1.003 mV pooled over two draws of 30 samples, near the plan's 1.1 mV and
+3 uV over the 1.0 mV aimed at, and doc/clocked_offset.md breaks it down by device group. The
+held hysteresis holds the row over the neutraliser's value +-1 fF and 2 fF of one-sided
+coupling at every corner (doc/neutraliser_window.md). The bias bench's figures are in doc/bias_distribution.md. The
+blocks' short benches at the crossings beyond the three corners are recorded in doc/crossings.md.
 
 The model, the encoder's timing flow and the datasheet are not built yet, and their rows stand
 in `signoff/pending` with every other figure not yet met.
@@ -87,10 +90,12 @@ Other targets: `make signoff` (every check, as CI runs it), `make stitch-check` 
 two chunks against one run at tt), `make adc-mismatch` (the whole converter at tt with one
 die's mismatch, seed 1), `make track-offsets` (track-mode offsets of 31 slices at each corner,
 recorded in doc/track_offsets.md), `make offset-corners` (the offset bench's 30 samples at tt,
-slow_cold and fast_hot, recorded in doc/clocked_offset.md), `make crossings` (the blocks' short
+slow_cold and fast_hot, and a second draw at fast_hot pooled with the first, recorded in
+doc/clocked_offset.md), `make crossings` (the blocks' short
 benches at the crossings of signoff/crossings.toml, recorded in doc/crossings.md), `make
 tables` (sizing tables in sizing/tables), `make plot` (the reconstructed waveform of the last
-typical run), `make divider_check`, `make clock-check`, `make metastability` (resolve time
+typical run), `make divider_check`, `make clock-check`, `make neutraliser-window` (held hysteresis over
+the coupling variants at three corners, doc/neutraliser_window.md), `make metastability` (resolve time
 against overdrive from the slice's balance point at slow_cold, recorded in doc/metastability.md).
 The cml2cmos bench (`signoff sim signoff/flash_adc.toml cml2cmos --corner CORNER`) prints the
 converter's levels, static current and delay.
@@ -116,15 +121,17 @@ that run, on the schematic. doc/adc_tt.png is drawn by `make plot`
 
 ## CPU time
 
-The whole converter as drawn has 27,436 equations, most of them the internal, thermal and
-substrate nodes of about 2,400 npn13G2 instances. Outside mismatch runs the adc bench folds
-each group of parallel copies in the slice (the preamp's 24 + 24, the track pair's 8 + 8 and
-the cross-coupled pair's 4 + 4) into one instance with m set to its count, which leaves 9,022
-equations and the same circuit: at tt the folded and the drawn records, two runs of
-`signoff sim ... adc --corner tt` side by side on the schematic, gave the same 64 codes with
-1,580 against 3,730 s of CPU (doc/failures/whole_circuit_time.md). A mismatch run keeps every
-copy, since the kit draws one mismatch per instance, and so `make adc-mismatch` runs its record
-in four chunks.
+The whole converter as drawn has about 3,700 npn13G2 instances, 118 in each slice, and most of
+its equations are their internal, thermal and substrate nodes. Outside mismatch runs the adc
+bench folds each group of parallel copies in the slice (the preamp's 36 + 36, the track pair's
+12 + 12 and the cross-coupled pair's 8 + 8) into one instance with m set to its count, which
+leaves the folded record about as large as it was with 24, 8 and 4 devices a side. On that
+earlier slice the drawn converter had 27,436 equations and the folded one 9,022, and at tt the
+folded and the drawn records, two runs of `signoff sim ... adc --corner tt` side by side on
+the schematic, gave the same 64 codes with 1,580 against 3,730 s of CPU
+(doc/failures/whole_circuit_time.md). A mismatch run keeps every copy, since the kit draws one
+mismatch per instance, and so `make adc-mismatch` runs its record in four chunks. That run was
+not repeated on the slice now, whose drawn converter is about half as large again.
 
 Each chunk of the record starts from a 40 ns settling run with every source ramped to its
 starting value and held, whose circuit nodes start the KLU transient as `.ic`
