@@ -32,6 +32,8 @@ figures below come from the same `signoff sim signoff/flash_adc.toml offset --co
 commands (with `--seed 1` and `--seed 2` at fast_hot), run side by side on the schematic. The
 slice of these runs had the converter with four tail units, before its change for resolve time.
 The breakdown of the earlier slice shows the converter adding nothing measurable to the offset.
+The group's other tails were 21 units a slice in benches/slice_drive.inc, as before the
+converter's two more units.
 Each took about 20 minutes of wall time on a machine shared with other runs.
 
 | Corner | Samples with a value | Sigma (mV) | Mean (mV) | Range (mV) |

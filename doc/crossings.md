@@ -3,8 +3,9 @@
 The specification's ranges allow crossings beyond the three corners. We run each block's
 shortest benches once at four of them with `make -j3 crossings`, outside CI. The corners are in
 signoff/crossings.toml, which includes the project's configuration, and slow_cold comes from
-there. One run took 21 minutes of wall time with three jobs, on a machine shared with three
-other runs.
+there. The last run took about 18 minutes of wall time with three jobs, on a machine shared
+with other runs. It drove its slice benches with the group's tail load of 21 units a slice,
+before benches/slice_drive.inc and benches/bias.sp were raised to the slice's 23.
 
 | Corner | MOS | HBT | Resistors and capacitors | vdd | vdd_d | Temperature |
 |---|---|---|---|---|---|---|
@@ -22,26 +23,27 @@ each corner's library lines, and the divider from `make divider_check` at two co
 
 | Bench | Figure | Row | slow_cold | fast_hot_low_supply | slow_devices_fast_passives | fast_devices_slow_passives |
 |---|---|---|---|---|---|---|
-| resolve | resolve_rise_ns | ≤ 0.5 | 0.434 | 0.356 | 0.481 | 0.273 |
-| resolve | resolve_fall_ns | ≤ 0.5 | 0.407 | 0.373 | 0.423 | 0.330 |
-| hysteresis | hysteresis_signed_mv | ≤ 1.25 | +0.2 | +0.3 | +0.4 | 0.0 |
-| hysteresis | hysteresis_far_signed_mv | | +0.7 | +2.2 | +1.3 | +0.5 |
-| headroom | vce_max_v | ≤ 1.5 | 1.220 | 1.112 | 1.227 | 1.354 |
-| headroom | vbc_max_v | ≤ 0.2 | 0.179 | 0.163 | 0.148 | **0.214** |
-| headroom | lv_terminal_max_v | ≤ 1.65 | 1.604 | 1.454 | 1.604 | 1.535 |
-| headroom | lv_over_supply_max_v | ≤ 0.1 | **0.524** | **0.374** | **0.524** | **0.215** |
-| headroom | hv_tail_vds_min_v | | 0.086 | 0.151 | 0.087 | 0.125 |
-| headroom | lv_off_vgs_max_v | | -0.002 | -0.136 | -0.009 | -0.286 |
-| bias | settle_ns_vbn0 | | 19.0 | 16.9 | 18.0 | 16.8 |
-| bias | kick_mv_vbn0 | | 9.08 | 8.70 | 9.76 | 8.30 |
-| bias | input_memory_mv_vbn0 | | 1.00 | 1.38 | 0.94 | 1.51 |
-| cml2cmos | op_low_v | | 0.120 | 0.214 | 0.146 | 0.200 |
-| cml2cmos | op_high_v | | 1.034 | 1.018 | 1.010 | 1.290 |
-| cml2cmos | static_current_ua | | 155.3 | 175.0 | 156.6 | 175.9 |
-| cml2cmos | first_inverter_ua | | 0.00 | 0.53 | 0.00 | 0.45 |
-| cml2cmos | delay_rise_ns | | 0.359 | 0.258 | 0.390 | 0.210 |
-| cml2cmos | delay_fall_ns | | 0.345 | 0.292 | 0.359 | 0.274 |
-| offset | offset_mv, no mismatch | | 0.00 | 0.00 | +0.25 | 0.00 |
+| resolve | resolve_rise_ns | ≤ 0.5 | 0.403 | 0.411 | 0.406 | 0.394 |
+| resolve | resolve_fall_ns | ≤ 0.5 | 0.389 | 0.328 | 0.425 | 0.288 |
+| hysteresis | hysteresis_signed_mv | ≤ 1.25 | +0.7 | 0.0 | +0.4 | +0.3 |
+| hysteresis | hysteresis_far_signed_mv | | +0.8 | +0.6 | +0.5 | +0.4 |
+| headroom | vce_max_v | ≤ 1.5 | 1.210 | 1.149 | 1.219 | 1.395 |
+| headroom | vbc_max_v | ≤ 0.2 | 0.168 | 0.153 | 0.142 | **0.2000** |
+| headroom | lv_terminal_max_v | ≤ 1.65 | 1.635 | 1.515 | 1.636 | 1.498 |
+| headroom | lv_over_supply_max_v | ≤ 0.1 | **0.555** | **0.435** | **0.556** | **0.178** |
+| headroom | hv_tail_vds_min_v | | 0.082 | 0.127 | 0.084 | 0.100 |
+| headroom | tail_vds_min_v_cml2cmos | | 0.089 | 0.127 | 0.119 | 0.100 |
+| headroom | lv_off_vgs_max_v | | 0.004 | -0.128 | -0.005 | -0.292 |
+| bias | settle_ns_vbn0 | | 19.0 | 17.9 | 19.0 | stopped |
+| bias | crossing_kick_mv_vbn0 | | 9.71 | 8.46 | 9.79 | stopped |
+| bias | input_memory_mv_vbn0 | | 0.63 | 0.98 | 0.66 | stopped |
+| cml2cmos | op_low_v | | 0.125 | 0.180 | 0.148 | 0.150 |
+| cml2cmos | op_high_v | | 1.039 | 1.030 | 1.020 | 1.292 |
+| cml2cmos | static_current_ua | | 232.0 | 255.1 | 234.7 | 254.3 |
+| cml2cmos | first_inverter_ua | | 0.00 | 0.81 | 0.00 | 0.47 |
+| cml2cmos | delay_rise_ns | | 0.345 | 0.326 | 0.351 | 0.327 |
+| cml2cmos | delay_fall_ns | | 0.315 | 0.247 | 0.342 | 0.232 |
+| offset | offset_mv, no mismatch | | 0.00 | 0.00 | 0.00 | 0.00 |
 | clock | delay_rise_ps | | 518 | 423 | 530 | 338 |
 | clock | ck_rise_ps, ck_fall_ps | | 130, 120 | 89, 99 | 130, 120 | 69, 80 |
 | clock | ck_peak_v, ck_dip_v | | 1.120, -0.047 | 1.100, -0.027 | 1.120, -0.047 | 1.337, -0.028 |
@@ -54,17 +56,23 @@ Misses are in bold. Each block works at every crossing.
 
 ## What the crossings found
 
-- **Resolve time with slow devices and fast passives.** With three tail units in the
-  converter the resolve bench took 0.501 ns there, since the bcs resistors shrink every swing.
-  The converter now has four (doc/failures/cml2cmos_levels.md), and the figure is 0.481 ns.
-- **Slave VBC with fast devices and slow passives.** 0.214 V on xs1.xqs3 against the hbt_vbc
-  row's 0.2 V. Three attempts are in doc/failures/slave_vbc_crossing.md, and the case stands in
-  signoff/pending as hbt_vbc_crossing.
+These figures are from the slice with its latch biased through the track phase, 36, 12 and 8
+devices a side, layout-like wire loads and the one-inverter converter (doc/clocked_offset.md,
+doc/failures/cml2cmos_levels.md). The earlier slice's figures are in the history of this file.
+
+- **Resolve time.** 0.425 ns at most, with slow devices and fast passives, inside the row and
+  the plan's 0.45 ns. The earlier slice took 0.481 ns there without the layout-like loads.
+- **Slave VBC with fast devices and slow passives.** 0.2000 V on xs31.xqs4, on the hbt_vbc
+  row's bound with no margin, where the earlier slice gave 0.214 V. The case stays listed as
+  hbt_vbc_crossing in signoff/pending.
 - **lv pairs above vdd_d.** The lv_supply figure misses at every crossing, as it does at the
   three corners, for the power-up reason of doc/failures/floating_steering_sources.md. The
-  lv_rating row holds at every crossing.
-- The far-side hysteresis is largest at fast_hot_low_supply, 2.2 mV, which the model has to
-  carry there.
+  lv_rating row holds at every crossing, with 14 mV to spare at slow_cold and with slow devices.
+- **Bias bench with fast devices and slow passives.** The run stopped with timestep too small
+  at 19.4 ns in a master track device of its slice (xs1.xqt1), before its figures. The bench
+  has no row, and the case stands in signoff/pending under crossing_rows.
+- The held hysteresis is at most +0.7 mV and the far-side figure at most +0.8 mV, both at
+  slow_cold. The earlier slice's far-side figure reached 2.2 mV at fast_hot_low_supply.
 
 The crossing cases are not rows of the project's configuration, since a corner there runs every
 row of the specification at it. `make crossings` is the run that covers them, and crossing_rows
