@@ -12,6 +12,53 @@ clock branch and bias cell of benches/slice_drive.inc, at slow_cold (1.71 V, vdd
 `signoff sim signoff/flash_adc.toml metastability --corner slow_cold`, which `make
 metastability` runs with `--out build/metastability`, unless a section names another.
 
+## The slice now
+
+The run of `signoff sim signoff/flash_adc.toml metastability --corner slow_cold` on the slice
+with its latch biased through the track phase, 36, 12 and 8 devices a side and the
+one-inverter converter (doc/clocked_offset.md) gave the figures below, on the schematic. It
+took 40 minutes of wall time on a machine shared with CI and other runs, and it drove the slice
+with the group's tail load of 21 units a slice, before benches/slice_drive.inc was raised to 23.
+The sections after this one describe the bench and give the earlier slice's figures, with 24, 8
+and 4 devices a side and le idle at the keep-alive level.
+
+| Decision | Balance point less the tap (mV) | Again at reltol 1e-6 (mV) |
+|---|---|---|
+| rising, after full scale low | +0.349 | +0.350 |
+| falling, after full scale high | -0.270 | -0.271 |
+
+The two balance points lie 0.62 mV apart, as the hysteresis bench's +0.7 mV at slow_cold.
+
+| Overdrive | 3 mV | 1 mV | 300 uV | 100 uV | 30 uV | 10 uV | 3 uV | 1 uV | 300 nV |
+|---|---|---|---|---|---|---|---|---|---|
+| rising resolve (ns) | 0.403 | 0.414 | 0.437 | 0.469 | 0.514 | 0.562 | 0.630 | 0.705 | 0.772 |
+| rising master (ns) | 0.067 | 0.099 | 0.150 | 0.209 | 0.277 | 0.338 | 0.399 | | |
+| falling resolve (ns) | 0.389 | 0.402 | 0.432 | 0.472 | 0.528 | 0.604 | 0.692 | 0.757 | 0.815 |
+| falling master (ns) | 0.068 | 0.101 | 0.152 | 0.212 | 0.280 | 0.341 | 0.402 | | |
+
+| Figure | Rising | Falling |
+|---|---|---|
+| tau from the resolve times, 30 uV to 300 nV (ps) | 57.3 | 63.1 |
+| tau from the master times (ps) | 52.9 | 52.8 |
+
+| Capture instant after the edge | Undecided comparisons a second | Mean time between |
+|---|---|---|
+| 0.713 ns, the 3 mV decision plus 0.31 ns | 3.4e5 | 3.0 us |
+| 0.6 ns | 1.7e6 | 0.59 us |
+| 0.7 ns | 4.2e5 | 2.4 us |
+| 0.8 ns | 6.6e4 | 15 us |
+
+- The 3 mV decision is 0.11 ns earlier than on the earlier slice, and the capture instant moves
+  with it.
+- The master regenerates more slowly, 53 ps against 35 ps. Its nodes carry 12 track and 8
+  cross-coupled devices a side instead of 8 and 4, and the latch bias leaves its loop gain as
+  it was.
+- At a fixed instant the slice now leaves fewer comparisons undecided, 6.6e4 against 1.9e5 a
+  second at 0.8 ns, since it starts from an earlier decision. Taken at the 3 mV decision plus
+  0.31 ns, which moves earlier with it, the rate is 3.4 times the earlier slice's, one
+  undecided comparison every 3 us. The bubble correction passes one undecided bit as
+  captured, so such a sample is one of the two adjacent codes (see below).
+
 ## Bench
 
 - The first pass is the resolve bench's. It finds the tap (v(rhi) with the input at full scale
