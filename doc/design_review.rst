@@ -345,6 +345,6 @@ third review of the plan (its R15 to R18) before the slice is drawn.
        slice 3 sigma off its threshold sees about 0.35 mV of real overdrive at slow_cold.
      - costs margin
      - The row is defined on the slice input and stays as it is. A metastability bench finds
-       the balance point by bisection and steps the overdrive down to 10 uV.
-     - ``make metastability`` at slow_cold, regeneration time constant and the rate of
-       undecided comparisons at the demux capture (doc/metastability.md)
+       the balance point by bisection and steps the overdrive down to 300 nV.
+     - ``make metastability`` at slow_cold: the master regenerates with 53 ps, and one
+       comparison in about 3 us is undecided at the demux capture (doc/metastability.md)
