@@ -46,9 +46,10 @@ xmkeep_n fn vcc gnd gnd sg13_hv_nmos w=0.3u l=10u
 * took 12 ps longer.
 xmdn on fn ft gnd sg13_lv_nmos w=12u l=0.13u ng=4
 xmdp op fp ft gnd sg13_lv_nmos w=12u l=0.13u ng=4
-* six bias units. At slow_cold ft is that low, and each unit carries 35 to 39 uA of its 50 uA,
-* 210 to 230 uA in all. op slews with this current alone.
-xmdt ft vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=6
+* five bias units. At slow_cold ft is that low, and each unit carries 35 to 39 uA of its 50 uA,
+* 175 to 195 uA in all. op slews with this current alone. Six units took resolve_time to
+* 0.403 ns but power at tt to 76.4 mW, over the 76 mW left beside the encoder.
+xmdt ft vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 m=5
 * mirror load on the digital supply, 1.7 times the diode's current into op
 xmln on on vdd_d vdd_d sg13_lv_pmos w=3.5u l=0.13u
 xmlp op on vdd_d vdd_d sg13_lv_pmos w=6u l=0.13u
