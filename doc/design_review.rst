@@ -315,17 +315,17 @@ third review of the plan (its R15 to R18) before the slice is drawn.
        room under the 0.5 ns row. The converter took 86% of it.
      - blocks the specification
      - The loads are written into the slice's and the converter's wire estimates, which the
-       layout replaces. The converter drives q from op through one inverter, with a wider pair on six
+       layout replaces. The converter drives q from op through one inverter, with a wider pair on five
        tail units and a bleed resistor that lets the mirror release op. The latch bias of C24
        also took about 15 ps off the master.
-     - resolve_time row at slow_cold: 0.403 ns with the loads, and 0.425 ns with slow devices
+     - resolve_time row at slow_cold: 0.429 ns with the loads, and 0.447 ns with slow devices
        and fast passives (``make crossings``)
    * - C26
      - The converter's tail was starved at slow_cold (VDS 0.06 to 0.15 V, 113 to 153 uA of a
        designed 200 uA), and the headroom bench printed only the worst tail of all, so it
        never showed.
      - costs margin
-     - The converter's tail is six units, which carry 210 to 230 uA at slow_cold with
+     - The converter's tail is five units, which carry 175 to 195 uA at slow_cold with
        ft near 0.1 V, and its delay is measured with that current. The tail node cannot rise
        there, since it sits one lv VGS below the followers. hv_tail_headroom lists it. The headroom bench prints the least VDS of each tail group.
      - headroom bench at slow_cold and fast_hot, tail_vds_min_v of each group

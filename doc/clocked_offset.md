@@ -128,7 +128,7 @@ resolve bench at slow_cold with the converter as it was then, all on the schemat
 | first step | 24, 8, 4 | one tail unit | 1.64 | | +0.3 fast_hot, +0.2 slow_cold, +0.3 tt | 0.494 |
 | 1 | 40, 16, 16, loads 4u | one tail unit | 0.90 | 1.079 (30 samples, seed 1) | **+1.4 fast_hot** (+1.7 without the neutraliser) | 0.529 |
 | 2 | 48, 12, 8, loads 4u | 18 kohm | 0.94 | | +0.5 fast_hot, **+1.5 slow_cold** | 0.500 |
-| 3, the slice now | 36, 12, 8, loads 4u | 18 kohm | 1.03 | 1.003 (60 samples, two draws) | +0.3 tt, +0.7 slow_cold, +0.1 fast_hot | 0.403 with the new converter |
+| 3, the slice now | 36, 12, 8, loads 4u | 18 kohm | 1.03 | 1.003 (60 samples, two draws) | +0.3 tt, +0.7 slow_cold, +0.1 fast_hot | 0.429 with the converter now |
 
 - The first attempt missed the hysteresis row at fast_hot. Its 16 cross-coupled and 16 track
   devices a side load mp and mn, and with the pair's feedback in track the master did not

@@ -5,7 +5,10 @@ shortest benches once at four of them with `make -j3 crossings`, outside CI. The
 signoff/crossings.toml, which includes the project's configuration, and slow_cold comes from
 there. The last run took about 18 minutes of wall time with three jobs, on a machine shared
 with other runs. It drove its slice benches with the group's tail load of 21 units a slice,
-before benches/slice_drive.inc and benches/bias.sp were raised to the slice's 23.
+before benches/slice_drive.inc and benches/bias.sp were raised to the slice's 23. The
+converter then had six tail units. The resolve and cml2cmos rows below were run again with the
+five it has now, with the same commands, and so were the headroom rows, slow_cold with `signoff sim
+signoff/flash_adc.toml headroom`. The rest are from the six-unit run.
 
 | Corner | MOS | HBT | Resistors and capacitors | vdd | vdd_d | Temperature |
 |---|---|---|---|---|---|---|
@@ -23,26 +26,26 @@ each corner's library lines, and the divider from `make divider_check` at two co
 
 | Bench | Figure | Row | slow_cold | fast_hot_low_supply | slow_devices_fast_passives | fast_devices_slow_passives |
 |---|---|---|---|---|---|---|
-| resolve | resolve_rise_ns | ≤ 0.5 | 0.403 | 0.411 | 0.406 | 0.394 |
-| resolve | resolve_fall_ns | ≤ 0.5 | 0.389 | 0.328 | 0.425 | 0.288 |
+| resolve | resolve_rise_ns | ≤ 0.5 | 0.429 | 0.440 | 0.432 | 0.424 |
+| resolve | resolve_fall_ns | ≤ 0.5 | 0.406 | 0.344 | 0.447 | 0.302 |
 | hysteresis | hysteresis_signed_mv | ≤ 1.25 | +0.7 | 0.0 | +0.4 | +0.3 |
 | hysteresis | hysteresis_far_signed_mv | | +0.8 | +0.6 | +0.5 | +0.4 |
-| headroom | vce_max_v | ≤ 1.5 | 1.210 | 1.149 | 1.219 | 1.395 |
-| headroom | vbc_max_v | ≤ 0.2 | 0.168 | 0.153 | 0.142 | **0.2000** |
+| headroom | vce_max_v | ≤ 1.5 | 1.210 | 1.164 | 1.219 | 1.413 |
+| headroom | vbc_max_v | ≤ 0.2 | 0.168 | 0.153 | 0.142 | 0.1999 |
 | headroom | lv_terminal_max_v | ≤ 1.65 | 1.635 | 1.515 | 1.636 | 1.498 |
 | headroom | lv_over_supply_max_v | ≤ 0.1 | **0.555** | **0.435** | **0.556** | **0.178** |
-| headroom | hv_tail_vds_min_v | | 0.082 | 0.127 | 0.084 | 0.100 |
-| headroom | tail_vds_min_v_cml2cmos | | 0.089 | 0.127 | 0.119 | 0.100 |
+| headroom | hv_tail_vds_min_v | | 0.083 | 0.128 | 0.084 | 0.099 |
+| headroom | tail_vds_min_v_cml2cmos | | 0.098 | 0.128 | 0.128 | 0.099 |
 | headroom | lv_off_vgs_max_v | | 0.004 | -0.128 | -0.005 | -0.292 |
 | bias | settle_ns_vbn0 | | 19.0 | 17.9 | 19.0 | stopped |
 | bias | crossing_kick_mv_vbn0 | | 9.71 | 8.46 | 9.79 | stopped |
 | bias | input_memory_mv_vbn0 | | 0.63 | 0.98 | 0.66 | stopped |
-| cml2cmos | op_low_v | | 0.125 | 0.180 | 0.148 | 0.150 |
-| cml2cmos | op_high_v | | 1.039 | 1.030 | 1.020 | 1.292 |
-| cml2cmos | static_current_ua | | 232.0 | 255.1 | 234.7 | 254.3 |
-| cml2cmos | first_inverter_ua | | 0.00 | 0.81 | 0.00 | 0.47 |
-| cml2cmos | delay_rise_ns | | 0.345 | 0.326 | 0.351 | 0.327 |
-| cml2cmos | delay_fall_ns | | 0.315 | 0.247 | 0.342 | 0.232 |
+| cml2cmos | op_low_v | | 0.130 | 0.176 | 0.153 | 0.145 |
+| cml2cmos | op_high_v | | 1.049 | 1.037 | 1.031 | 1.297 |
+| cml2cmos | static_current_ua | | 196.1 | 212.9 | 197.9 | 212.2 |
+| cml2cmos | first_inverter_ua | | 0.00 | 0.75 | 0.00 | 0.42 |
+| cml2cmos | delay_rise_ns | | 0.373 | 0.353 | 0.379 | 0.356 |
+| cml2cmos | delay_fall_ns | | 0.323 | 0.260 | 0.354 | 0.245 |
 | offset | offset_mv, no mismatch | | 0.00 | 0.00 | 0.00 | 0.00 |
 | clock | delay_rise_ps | | 518 | 423 | 530 | 338 |
 | clock | ck_rise_ps, ck_fall_ps | | 130, 120 | 89, 99 | 130, 120 | 69, 80 |
@@ -60,9 +63,8 @@ These figures are from the slice with its latch biased through the track phase, 
 devices a side, layout-like wire loads and the one-inverter converter (doc/clocked_offset.md,
 doc/failures/cml2cmos_levels.md). The earlier slice's figures are in the history of this file.
 
-- **Resolve time.** 0.425 ns at most, with slow devices and fast passives, inside the row and
-  the plan's 0.45 ns. The earlier slice took 0.481 ns there without the layout-like loads.
-- **Slave VBC with fast devices and slow passives.** 0.2000 V on xs31.xqs4, on the hbt_vbc
+- **Resolve time.** 0.447 ns at most, with slow devices and fast passives, inside the row. The earlier slice took 0.481 ns there without the layout-like loads.
+- **Slave VBC with fast devices and slow passives.** 0.1999 V on xs31.xqs4, on the hbt_vbc
   row's bound with no margin, where the earlier slice gave 0.214 V. The case stays listed as
   hbt_vbc_crossing in signoff/pending.
 - **lv pairs above vdd_d.** The lv_supply figure misses at every crossing, as it does at the

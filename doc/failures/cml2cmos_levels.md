@@ -198,3 +198,23 @@ Each of these ran in the resolve bench at slow_cold on the schematic unless said
   units do, 13% against 0.2 V in a DC sweep at slow_cold, and so gained nothing.
 - Keepers from q back to op, feedforward capacitors onto the mirror's diode and neutralising
   capacitors slowed op more than they helped.
+
+### Five units
+
+With the slice's latch biased through the track phase and 36, 12 and 8 devices a side
+(doc/clocked_offset.md), the whole converter with six units drew 76.37 mW at tt in CI, over the
+76 mW that the power row leaves beside the encoder's 4 mW. The tail is now five units. From the
+same benches on the slice now, schematic:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| resolve rise / fall (ns) | 0.408 / 0.324 | 0.429 / 0.406 | 0.445 / 0.304 |
+| op_low_v | 0.201 | 0.130 | 0.209 |
+| op_high_v | 1.164 | 1.049 | 1.284 |
+| static_current_ua | 215.6 | 196.1 | 216.0 |
+| first_inverter_ua | 0.06 | 0.00 | 1.84 |
+| delay rise / fall (ns) | 0.348 / 0.258 | 0.373 / 0.323 | 0.372 / 0.240 |
+
+Six units gave 0.403 ns at slow_cold on the same slice. With slow devices and fast passives the
+resolve bench gives 0.432 / 0.447 ns (`signoff sim signoff/crossings.toml resolve --corner
+slow_devices_fast_passives`).

@@ -19,8 +19,8 @@ of the cml2cmos bench at slow_cold (doc/failures/cml2cmos_levels.md).
 
 Not fixed at its cause. The tail node sits one lv VGS below the pair's high gate, which sits one
 VBE below the slave, so it cannot rise at slow_cold without a pair about three times wider,
-whose gates then slow the followers. The converter now has six tail units, sized for the 35 to
-39 uA that each carries at that VDS, 210 to 230 uA in all, and its delay figures include that
+whose gates then slow the followers. The converter now has five tail units, sized for the 35 to
+39 uA that each carries at that VDS, 175 to 195 uA in all, and its delay figures include that
 (cml2cmos_levels.md). The headroom bench's converter group gives 0.089 V at slow_cold and
 0.140 V at fast_hot, and hv_tail_headroom in signoff/pending names it.
 
