@@ -41,6 +41,24 @@ waveforms, stops the script with an error.
 
 ## Results
 
+The slice now has its latch biased through the track phase, 36, 12 and 8 devices a side, and the
+converter with five tail units (doc/clocked_offset.md, doc/failures/cml2cmos_levels.md). From
+`signoff sim signoff/flash_adc.toml headroom --corner slow_cold` and `--corner fast_hot` on that
+slice, schematic with layout-like wire loads:
+
+| Figure | slow_cold | fast_hot |
+|---|---|---|
+| tail_vds_min_v_preamp | 0.438 V | 0.580 V |
+| tail_vds_min_v_master | **0.124 V** | 0.449 V |
+| tail_vds_min_v_slave | **0.083 V** | 0.383 V |
+| tail_vds_min_v_cml2cmos | **0.098 V** | **0.140 V** |
+| tail_vds_min_v_followers | 0.689 V | 0.539 V |
+| tail_vds_min_v_clock_tree | **0.118 V** | 0.523 V |
+| tail_vds_min_v_bias | **0.130 V** | 0.347 V |
+
+The table below and the notes after it are from the slice before, with 24, 8 and 4 devices a
+side and the converter's four tail units.
+
 From `signoff sim signoff/flash_adc.toml headroom --corner slow_cold` and `--corner fast_hot`,
 on the schematic with estimated wire loads. The median is over the same window, read from the
 same waveforms.
