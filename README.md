@@ -28,32 +28,38 @@ whole-circuit figures are from the adc bench in two chunks of 32 samples (doc/wh
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| conversion_tt, conversion | ≤ 1.5 LSB | 0.767 | 0.791 | 0.677 | adc |
-| sndr | ≥ 28 dB | 31.97 | 30.90 | 30.52 | adc |
-| power | ≤ 80 mW | 72.34 | (62.42) | (82.61) | adc |
-| offset_sigma | ≤ 1.5 mV | 1.08 mV (30 samples) | (0.83 mV) | (1.75 mV) | offset |
-| hysteresis | ≤ 1.25 mV | +0.2 mV | +0.2 mV | +0.4 mV | hysteresis |
-| resolve_time | ≤ 0.5 ns | | 0.434 ns | | resolve |
-| hbt_vce | ≤ 1.5 V | | | 1.296 V | headroom |
-| hbt_vbc | ≤ 0.2 V | | 0.179 V | | headroom |
-| lv_rating | ≤ 1.65 V | | 1.604 V | 1.536 V | headroom |
-| lv_supply | ≤ 0.1 V | | 0.524 V, pending | 0.216 V, pending | headroom |
+| conversion_tt, conversion | ≤ 1.5 LSB | 0.572 | 0.975 | 0.594 | adc |
+| sndr | ≥ 28 dB | 32.44 | 30.64 | 30.24 | adc |
+| power | ≤ 80 mW | 74.82 | (64.25) | (86.21) | adc |
+| offset_sigma | ≤ 1.5 mV | 0.81 mV (30 samples) | (0.65 mV) | (1.00 mV, 60 samples) | offset |
+| hysteresis | ≤ 1.25 mV | +0.3 mV | +0.7 mV | +0.1 mV | hysteresis |
+| resolve_time | ≤ 0.5 ns | | 0.429 ns | | resolve |
+| hbt_vce | ≤ 1.5 V | | | 1.351 V | headroom |
+| hbt_vbc | ≤ 0.2 V | | 0.168 V | | headroom |
+| lv_rating | ≤ 1.65 V | | 1.635 V | 1.498 V | headroom |
+| lv_supply | ≤ 0.1 V | | 0.555 V, pending | 0.178 V, pending | headroom |
 | encoder_bench | 0 failures | 0 | | | encoder_bench |
 | encoder_reset | 0 unknown outputs | 0 | | | encoder_reset |
 
 Figures from one run of `.ci/run` (`signoff run -v signoff/flash_adc.toml`) on a clean clone,
-except the offset figures in parentheses, which come from `make offset-corners`
-(doc/clocked_offset.md). lv_rating and lv_supply are the project's own rows, in
+except the offset figures in parentheses, which come from the offset bench's runs with the
+commands of `make offset-corners` (doc/clocked_offset.md). lv_rating and lv_supply are the project's own rows, in
 signoff/flash_adc.toml. Power is a row at tt alone; the figures in parentheses are printed by
-the same bench. The records did not land on the worst plateau of the sampling grid: the
-aperture aimed with came out 25 to 45 ps short of the one the records show, so the sndr
-figures can be up to 1.1 dB above the worst phase (sndr_worst_phase in `signoff/pending`).
+the same bench. The fast_hot offset pools two draws of 30 samples (1.003 mV). The records
+did not land on the worst plateau of the sampling grid, so the sndr figures can be above the
+worst phase (sndr_worst_phase in `signoff/pending`).
+
+At the encoder port the adc bench gives setup margins of 0.456, 0.579 and 0.278 ns and hold
+margins of 0.410, 0.255 and 0.032 ns at tt, slow_cold and fast_hot. The fast_hot hold margin is
+small. The encoder_setup and encoder_hold
+rows, which judge the capture at the flops, wait for the encoder flow.
 
 Hysteresis is printed with its sign, positive where the slice keeps its previous decision. It
 is measured with the input held at the test level until the slave has latched. In the same CI
 run the bench also prints the case where the input leaves for the far side of the threshold just after the
-sampling edge, as at a steep crossing: +0.8, +0.7 and +1.4 mV at tt, slow_cold and fast_hot
-(hysteresis_far_signed_mv), which the model has to carry (doc/failures/held_hysteresis.md).
+sampling edge, as at a steep crossing: +0.5, +0.8 and +0.4 mV at tt, slow_cold and fast_hot
+(hysteresis_far_signed_mv), which the model has to carry (doc/failures/held_hysteresis.md,
+doc/neutraliser_window.md).
 
 The power figure leaves out the encoder, which runs as compiled logic in the transient and
 draws nothing from vdd_d; its power comes with the encoder's flow.
@@ -110,14 +116,15 @@ SIGNOFF PASS is signed off. Rows not met yet are listed, with their figure and r
 CI (`.ci/run`) installs what it uses, builds the encoder, runs `make test` and then
 `signoff run signoff/flash_adc.toml`.
 
-One run of `.ci/run` on a clean clone, with an empty HOME, took 20 minutes on 8 cores, shared
-with a three-job run of `make offset-corners`, against the 45 minutes CI must stay within and
-the 30 it aims at. The benches' own times put it near 25 minutes before it ran. Most of it is
-the whole-circuit bench, whose three corners run their two chunks each side by side, with
-1,024, 817 and 1,146 s of CPU a chunk (cpu_s) at tt, slow_cold and fast_hot. The specification's
-benches took 16 minutes in all and the planted fault 5. The results table above comes from
-that run, on the schematic. doc/adc_tt.png is drawn by `make plot`
-(flashadc/plot.py) from a tt record of the same codes.
+One run of `.ci/run` on a clean clone, with an empty HOME, took 25 minutes on 8 cores, shared
+for its first minutes with the short benches of the slice at the crossings, against the 45
+minutes CI must stay within and the 30 it aims at. Most of it is the whole-circuit bench, whose
+three corners run their two chunks each side by side, with 1,211, 946 and 1,442 s of CPU a
+chunk (cpu_s) at tt, slow_cold and fast_hot. The specification's benches took 18 minutes in
+all and the planted fault 7. The results table above comes from that run, on the schematic,
+of the commit that set the converter's five tail units; the commits after it change documents
+and signoff/pending only. doc/adc_tt.png is drawn by `make plot` (flashadc/plot.py) from a tt
+record of the earlier slice.
 
 ## CPU time
 
