@@ -123,8 +123,8 @@ three corners run their two chunks each side by side, with 1,211, 946 and 1,442 
 chunk (cpu_s) at tt, slow_cold and fast_hot. The specification's benches took 18 minutes in
 all and the planted fault 7. The results table above comes from that run, on the schematic,
 of the commit that set the converter's five tail units; the commits after it change documents
-and signoff/pending only. doc/adc_tt.png is drawn by `make plot` (flashadc/plot.py) from a tt
-record of the earlier slice.
+and signoff/pending only. doc/adc_tt.png is drawn by `make plot` (flashadc/plot.py) from that
+run's tt record.
 
 ## CPU time
 
