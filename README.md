@@ -161,7 +161,7 @@ slow_cold and fast_hot (schematic).
 | benches/ | ngspice decks, the whole-circuit bench and the encoder benches |
 | flashadc/ | measurement code: Euclidean reordering, sine fit, SNDR, histogram, headroom |
 | sizing/ | scripts that write the gm/ID, gm/IC and latch delay tables |
-| doc/ | design review findings, design failure notes, bias distribution, whole-circuit record, track-mode offsets, clocked offset breakdown, crossings, tail headroom |
+| doc/ | design review findings, design failure notes, bias distribution, whole-circuit record, track-mode offsets, clocked offset breakdown, neutraliser window, metastability, crossings, tail headroom |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 
