@@ -65,7 +65,8 @@ third review of the plan (its R15 to R18) before the slice is drawn.
      - The SNDR budget used the median sampling phase and left out the input network.
      - blocks the specification
      - Budget closed at the worst phase, 50 ohm termination to vcm on chip.
-     - sndr row; the adc bench sets the worst phase and prints the phase it sampled at
+     - sndr row; the adc bench aims at the worst phase and prints the phase it sampled at.
+       Its records land off it (sndr_worst_phase in ``signoff/pending``)
    * - R8
      - The model would miss the input network, so agreement with the transistors would
        likely exceed 1.5 dB.

@@ -45,9 +45,10 @@ Figures from one run of `.ci/run` (`signoff run -v signoff/flash_adc.toml`) on a
 except the offset figures in parentheses, which come from the offset bench's runs with the
 commands of `make offset-corners` (doc/clocked_offset.md). lv_rating and lv_supply are the project's own rows, in
 signoff/flash_adc.toml. Power is a row at tt alone; the figures in parentheses are printed by
-the same bench. The fast_hot offset pools two draws of 30 samples (1.003 mV). The records
-did not land on the worst plateau of the sampling grid, so the sndr figures can be above the
-worst phase (sndr_worst_phase in `signoff/pending`).
+the same bench. The fast_hot offset pools two draws of 30 samples (1.003 mV). Each sndr
+figure is one record at one phase of the input against the sampling grid, with the pin nearer
+full scale than -0.5 dBFS (doc/whole_circuit_record.md). Other phases, or -0.5 dBFS at the
+pin, give lower figures.
 
 At the encoder port the adc bench gives setup margins of 0.456, 0.579 and 0.278 ns and hold
 margins of 0.410, 0.255 and 0.032 ns at tt, slow_cold and fast_hot. The fast_hot hold margin is

@@ -1,7 +1,9 @@
 # Whole-circuit record
 
 The adc bench runs the whole converter, with the encoder's RTL in the transient, on 64
-samples of a sine at fin = 9/64 fs and -0.5 dBFS. It splits the record into two chunks of 32
+samples of a sine at fin = 9/64 fs from a 50 ohm source set for -0.5 dBFS of the nominal
+0.4 V span into 50 ohm. The 2 ohm vcm source and the reference sources' share of the ladder
+put the pin nearer full scale than that. It splits the record into two chunks of 32
 samples, each its own ngspice run of 46 ns from its own settling run. The second chunk
 continues the same sine 32 samples later, which moves its phase by 9 pi. Both chunks run side
 by side, and the bench stitches their codes in sample order before the sine fit.
