@@ -106,7 +106,7 @@ neutraliser-window:
 
 # METASTABILITY
 # Resolve time against overdrive from the slice's balance point at slow_cold, with its fit and the
-# rate of undecided comparisons at the demux capture (doc/metastability.md). It takes about half an hour.
+# rate of undecided comparisons at the demux capture (doc/metastability.md). It takes about 22 minutes.
 metastability:
 	signoff sim $(CONFIG) metastability --corner slow_cold --out build/metastability
 

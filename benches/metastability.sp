@@ -33,6 +33,7 @@ set rounding = "$&rounding"
 alterparam vtap = $vtap
 alterparam lag = $&delay
 
+* benches/metastability.py keeps one side of this list in each of its two ngspice runs.
 foreach side 1 -1
   if $side gt 0
     set dir = rise

@@ -14,48 +14,51 @@ metastability` runs with `--out build/metastability`, unless a section names ano
 
 ## The slice now
 
-The run of `signoff sim signoff/flash_adc.toml metastability --corner slow_cold` on the slice
-with its latch biased through the track phase, 36, 12 and 8 devices a side and the
-one-inverter converter (doc/clocked_offset.md) gave the figures below, on the schematic. It
-took 40 minutes of wall time on a machine shared with CI and other runs, and it drove the slice
-with the group's tail load of 21 units a slice, before benches/slice_drive.inc was raised to 23.
-The sections after this one describe the bench and give the earlier slice's figures, with 24, 8
-and 4 devices a side and le idle at the keep-alive level.
+The run of `make metastability` on the slice with its latch biased through the track phase, 36,
+12 and 8 devices a side, the one-inverter converter with five tail units (doc/clocked_offset.md)
+and the group's tail load of 23 units a slice gave the figures below, on the schematic. It
+took 22 minutes of wall time and 2,653 s of CPU, its two sides side by side on an otherwise
+idle machine. The sections after this one describe the bench and give the earlier slice's
+figures, with 24, 8 and 4 devices a side and le idle at the keep-alive level.
 
-| Decision | Balance point less the tap (mV) | Again at reltol 1e-6 (mV) |
-|---|---|---|
-| rising, after full scale low | +0.349 | +0.350 |
-| falling, after full scale high | -0.270 | -0.271 |
+| Decision | Balance point less the tap (mV) | Again at reltol 1e-6 (mV) | Again at 2 ps (mV) |
+|---|---|---|---|
+| rising, after full scale low | +0.348 | +0.349 | +0.349 |
+| falling, after full scale high | -0.268 | -0.269 | -0.269 |
 
 The two balance points lie 0.62 mV apart, as the hysteresis bench's +0.7 mV at slow_cold.
 
 | Overdrive | 3 mV | 1 mV | 300 uV | 100 uV | 30 uV | 10 uV | 3 uV | 1 uV | 300 nV |
 |---|---|---|---|---|---|---|---|---|---|
-| rising resolve (ns) | 0.403 | 0.414 | 0.437 | 0.469 | 0.514 | 0.562 | 0.630 | 0.705 | 0.772 |
+| rising resolve (ns) | 0.429 | 0.439 | 0.461 | 0.491 | 0.535 | 0.583 | 0.652 | 0.721 | 0.786 |
 | rising master (ns) | 0.067 | 0.099 | 0.150 | 0.209 | 0.277 | 0.338 | 0.399 | | |
-| falling resolve (ns) | 0.389 | 0.402 | 0.432 | 0.472 | 0.528 | 0.604 | 0.692 | 0.757 | 0.815 |
+| falling resolve (ns) | 0.406 | 0.420 | 0.450 | 0.491 | 0.552 | 0.633 | 0.717 | 0.780 | 0.838 |
 | falling master (ns) | 0.068 | 0.101 | 0.152 | 0.212 | 0.280 | 0.341 | 0.402 | | |
+
+Both checks agree with the sweep within 2 ps at 10 uV and 300 nV in both directions.
 
 | Figure | Rising | Falling |
 |---|---|---|
-| tau from the resolve times, 30 uV to 300 nV (ps) | 57.3 | 63.1 |
+| tau from the resolve times, 30 uV to 300 nV (ps) | 55.6 | 62.5 |
 | tau from the master times (ps) | 52.9 | 52.8 |
 
 | Capture instant after the edge | Undecided comparisons a second | Mean time between |
 |---|---|---|
-| 0.713 ns, the 3 mV decision plus 0.31 ns | 3.4e5 | 3.0 us |
-| 0.6 ns | 1.7e6 | 0.59 us |
-| 0.7 ns | 4.2e5 | 2.4 us |
-| 0.8 ns | 6.6e4 | 15 us |
+| 0.739 ns, the 3 mV decision plus 0.31 ns | 3.3e5 | 3.1 us |
+| 0.6 ns | 2.5e6 | 0.40 us |
+| 0.7 ns | 6.1e5 | 1.6 us |
+| 0.8 ns | 1.1e5 | 9.5 us |
 
-- The 3 mV decision is 0.11 ns earlier than on the earlier slice, and the capture instant moves
-  with it.
+- The 3 mV decision is 0.085 ns earlier than on the earlier slice, and the capture instant
+  moves with it.
 - The master regenerates more slowly, 53 ps against 35 ps. Its nodes carry 12 track and 8
   cross-coupled devices a side instead of 8 and 4, and the latch bias leaves its loop gain as
   it was.
-- At a fixed instant the slice now leaves fewer comparisons undecided, 6.6e4 against 1.9e5 a
+- The falling decision now sets every rate. Its converter takes longer from the master's
+  decision than the rising one from 30 uV down, the reverse of the earlier slice.
+- At a fixed instant the slice now leaves fewer comparisons undecided, 1.1e5 against 1.9e5 a
   second at 0.8 ns, since it starts from an earlier decision. Taken at the 3 mV decision plus
-  0.31 ns, which moves earlier with it, the rate is 3.4 times the earlier slice's, one
+  0.31 ns, which moves earlier with it, the rate is 3.3 times the earlier slice's, one
   undecided comparison every 3 us. The bubble correction passes one undecided bit as
   captured, so such a sample is one of the two adjacent codes (see below).
 
@@ -76,12 +79,18 @@ The two balance points lie 0.62 mV apart, as the hysteresis bench's +0.7 mV at s
   the falling one after full scale high with the level below it.
 - Every run steps at 5 ps with the project's reltol of 1e-4. Two checks repeat the balance
   search and the 10 uV and 300 nV points at reltol 1e-6 and at 2 ps steps.
+- benches/metastability.py runs the deck once for each side, rising and falling, the two
+  ngspice runs side by side with one thread each. It refuses a log with an ngspice error
+  other than the master time that the deck may leave out.
 - The post script (flashadc/metastability.py) fits the time constants and works out the
-  capture rates from the figures in the run log. It refuses a log with a missing or garbled
+  capture rates from the figures of both logs. It refuses a log with a missing or garbled
   figure.
 
-The bench makes 101 transient runs of 24.5 ns. It took 25 to 31 minutes a corner, two corners
-at a time on a machine shared with other jobs.
+Each side makes 51 transient runs of 24.5 ns. We timed one run of each kind at slow_cold with
+ngspice's `rusage`, on an otherwise idle machine: 17 s at 5 ps and reltol 1e-4, 30 s at
+reltol 1e-6 and 40 s at 2 ps. That puts a side at about 21 minutes, inside the 30 minutes that
+signoff gives a bench run, and `make metastability` took 22. Run as one deck with both sides,
+the bench took 40 minutes on the slice now and 25 to 31 minutes a corner on the earlier slice.
 
 ## Balance point
 
